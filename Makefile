@@ -1,11 +1,12 @@
 CORNER ?= tt
 VIN ?= 0.2
+CONFIG := signoff/pievfc.toml
 CELLS := ota vtoi mirror steer wincomp thgen
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XHOME := $(CURDIR)/build/xhome
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: netlist sim signoff test sweep trim core-lvs clean
+.PHONY: netlist sim signoff test unit sweep trim core-lvs clean
 
 netlist: $(NETLISTS)
 
@@ -15,6 +16,28 @@ build/xschem/%.spice: xschem/%.sch
 	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
 	grep -q '^\.subckt $* ' $@
+
+sim: netlist
+	signoff sim $(CONFIG) conv --corner $(CORNER) --at vin=$(VIN)
+	signoff sim $(CONFIG) power --corner $(CORNER) --at vin=$(VIN)
+
+unit:
+	python3 -m pytest -q tests
+
+signoff: netlist
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+test: unit signoff
+
+sweep trim:
+	@echo "make $@: the real-number model (model/pievfc_model.sv) is not built yet" >&2
+	@exit 1
+
+core-lvs:
+	@echo "make core-lvs: the wincomp layout (layout/wincomp.py) is not built yet" >&2
+	@exit 1
 
 clean:
 	rm -rf build

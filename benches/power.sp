@@ -1,0 +1,17 @@
+* power: supply power of the macro at 400 mV input
+
+.include fixture.inc
+.param vin=0.4
+
+vdd vdd 0 pwl(0 0 1u {vdd})
+vvin vin_s 0 {vin}
+
+.control
+save v(fout) v(vdd) i(vdd)
+tran 50n 60u
+meas tran idd avg i(vdd) from=30u to=60u
+let power = -idd*v(vdd)[0]*1e6
+echo "power_uw = $&power"
+.endc
+
+.end

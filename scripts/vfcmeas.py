@@ -1,0 +1,233 @@
+"""Figures of the converter from simulated waveforms: frequency, duty, nonlinearity, drift, trim."""
+
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_columns(path, count):
+    """Read an ngspice wrdata file: pairs of (time, value) columns, the time repeated for each vector."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 2 * count:
+                raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {2 * count}")
+            try:
+                rows.append([float(word) for word in words[1::2]] + [float(words[0])])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: {len(rows)} rows")
+    time = [row[-1] for row in rows]
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, [[row[index] for row in rows] for index in range(count)]
+
+
+def crossings(time, value, level, edge):
+    """Times where value crosses level, rising or falling, by linear interpolation."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(edge)
+    found = []
+    for index in range(1, len(time)):
+        before, after = value[index - 1] - level, value[index] - level
+        if edge == "rise" and before < 0 <= after or edge == "fall" and before >= 0 > after:
+            share = before / (before - after)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def frequency(rises, skip=1, least=2):
+    """Mean frequency over whole periods, after dropping the first `skip` rising edges."""
+    kept = rises[skip:]
+    if len(kept) < least + 1:
+        raise MeasureError(f"{len(kept)} rising edges after skipping {skip}, need {least + 1}")
+    return (len(kept) - 1) / (kept[-1] - kept[0])
+
+
+def duty(rises, falls, skip=1, least=2):
+    """Mean share of the period spent high, over the periods that start at kept rising edges."""
+    kept = rises[skip:]
+    highs = []
+    for start, end in zip(kept, kept[1:]):
+        fall = next((time for time in falls if start < time < end), None)
+        if fall is None:
+            raise MeasureError(f"no falling edge between {start:g} and {end:g}")
+        highs.append((fall - start) / (end - start))
+    if len(highs) < least:
+        raise MeasureError(f"{len(highs)} whole periods, need {least}")
+    return sum(highs) / len(highs)
+
+
+def plateaus(time, level, step=1e-3, shortest=0.0):
+    """(value, start, end) of each stretch, longer than `shortest`, where the stimulus holds within `step` of one value.
+
+    The value is the stretch's last sample, so a first sample caught on a step's edge does not count."""
+    found, start = [], 0
+    for index in range(1, len(time) + 1):
+        if index == len(time) or abs(level[index] - level[start]) > step:
+            found.append((level[index - 1], time[start], time[index - 1]))
+            start = index
+    return [one for one in found if one[2] - one[1] > shortest and one[2] > one[1]]
+
+
+def frequency_per_plateau(time, stimulus, output, threshold, skip=1, least=2, step=1e-3, shortest=1e-6):
+    """Frequency of the output on each plateau of the stimulus, dropping the first `skip` edges of each."""
+    rises = crossings(time, output, threshold, "rise")
+    results = []
+    for value, start, end in plateaus(time, stimulus, step, shortest):
+        inside = [edge for edge in rises if start <= edge <= end]
+        results.append((value, frequency(inside, skip, least)))
+    return results
+
+
+def fit_line(xs, ys):
+    """Least-squares line y = offset + slope * x."""
+    if len(xs) != len(ys) or len(xs) < 3:
+        raise MeasureError(f"{len(xs)} points to fit, need 3")
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread == 0:
+        raise MeasureError("all inputs equal")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    return mean_y - slope * mean_x, slope
+
+
+def nonlinearity_pct_fs(inputs, freqs):
+    """Largest deviation from the least-squares line, in percent of the fitted frequency at the largest input."""
+    offset, slope = fit_line(inputs, freqs)
+    full_scale = offset + slope * max(inputs)
+    if full_scale <= 0:
+        raise MeasureError("fitted full scale is not positive")
+    return 100 * max(abs(f - offset - slope * x) for x, f in zip(inputs, freqs)) / full_scale
+
+
+def box_drift_ppm(temps, freqs, reference):
+    """Box method: (fmax - fmin) / (f_ref * (Tmax - Tmin)), in ppm per degree."""
+    if len(temps) != len(freqs) or len(temps) < 2:
+        raise MeasureError("need a frequency at two temperatures or more")
+    span = max(temps) - min(temps)
+    if span <= 0 or reference <= 0:
+        raise MeasureError("no temperature span or no reference frequency")
+    return 1e6 * (max(freqs) - min(freqs)) / (reference * span)
+
+
+def trim_gain(code):
+    """Relative window k(code) = 0.7 + 0.6 * code / 64."""
+    if not 0 <= code <= 63 or code != int(code):
+        raise ValueError(code)
+    return 0.7 + 0.6 * code / 64
+
+
+def predict_code(measured, at_code, target):
+    """The code whose window brings a frequency measured at `at_code` nearest the target (f ~ 1/k)."""
+    if measured <= 0 or target <= 0:
+        raise MeasureError("frequencies must be positive")
+    return min(range(64), key=lambda code: abs(measured * trim_gain(at_code) / trim_gain(code) - target))
+
+
+def error_pct(value, target):
+    return 100 * (value - target) / target
+
+
+SETTLE = 30e-6
+
+
+def after(edges, start):
+    return [edge for edge in edges if edge > start]
+
+
+def startup(run, reference, bottom=1.08, tolerance=0.01, threshold=None, settle=30e-6):
+    """Time from the start signal crossing `bottom` to the second output edge, once the state it reaches is shown right.
+
+    run is (time, fout, start, fb): the start signal (supply ramp or late reference) and the reference
+    loop's feedback node. Three periods after the start must agree within `tolerance` with the last
+    three of the run, which must end at least `settle` after the start, and fb must end within
+    `tolerance` of the reference voltage."""
+    time, fout, begin, feedback = run
+    starts = crossings(time, begin, bottom, "rise")
+    if not starts:
+        raise MeasureError(f"the start signal never crosses {bottom} V")
+    origin = starts[0]
+    if time[-1] - origin < settle:
+        raise MeasureError(f"the run ends {1e6 * (time[-1] - origin):.3g} us after the start")
+    level = threshold if threshold is not None else max(begin) / 2
+    rises = [edge for edge in crossings(time, fout, level, "rise") if edge > origin]
+    edges = sorted(rises + [edge for edge in crossings(time, fout, level, "fall") if edge > origin])
+    if len(edges) < 2:
+        raise MeasureError("fewer than two output edges after the start")
+    early = frequency(rises[:5], skip=1, least=3)
+    late = [edge for edge in rises if edge > origin + settle]
+    if len(late) < 4:
+        raise MeasureError(f"{len(late)} rising edges more than {1e6 * settle:.3g} us after the start, need 4")
+    settled = frequency(late[-4:], skip=0, least=3)
+    if abs(early / settled - 1) > tolerance:
+        raise MeasureError(f"after start the frequency is {early:.6g} Hz, settled {settled:.6g} Hz")
+    if reference <= 0 or abs(feedback[-1] / reference - 1) > tolerance:
+        raise MeasureError(f"the reference loop ends at {feedback[-1]:.6g} V, not {reference:.6g} V")
+    return edges[1] - origin, early / settled - 1, feedback[-1] / reference - 1
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise SystemExit("usage: vfcmeas.py conv|nl|gain|supply|startup|vref_late FOLDER")
+    kind, folder = argv[1], argv[2]
+    if kind == "supply":
+        freqs = {}
+        for name, volts in (("1v08", 1.08), ("1v20", 1.2), ("1v32", 1.32)):
+            time, (fout, vdd) = read_columns(os.path.join(folder, f"fout_{name}.dat"), 2)
+            if abs(max(vdd) - volts) > 1e-3:
+                raise MeasureError(f"fout_{name}.dat was run at {max(vdd):g} V")
+            freqs[volts] = frequency(after(crossings(time, fout, volts / 2, "rise"), SETTLE), skip=0, least=3)
+            print(f"f_{name}_khz = {freqs[volts] / 1e3:.6g}")
+        print(f"f_change_pct = {100 * (max(freqs.values()) - min(freqs.values())) / freqs[1.2]:.4g}")
+    elif kind == "startup":
+        time, (fout, vdd, feedback, vref) = read_columns(os.path.join(folder, "ramp.dat"), 4)
+        delay, freq_error, ref_error = startup((time, fout, vdd, feedback), vref[-1])
+        print(f"startup_freq_err_pct = {100 * freq_error:.3g}")
+        print(f"startup_ref_err_pct = {100 * ref_error:.3g}")
+        print(f"startup_us = {delay * 1e6:.4g}")
+    elif kind == "vref_late":
+        time, (fout, vref, feedback, vdd) = read_columns(os.path.join(folder, "late.dat"), 4)
+        delay, freq_error, ref_error = startup((time, fout, vref, feedback), vref[-1], bottom=0.9 * max(vref),
+                                               threshold=max(vdd) / 2)
+        print(f"late_freq_err_pct = {100 * freq_error:.3g}")
+        print(f"late_ref_err_pct = {100 * ref_error:.3g}")
+        print(f"vref_late_start_us = {delay * 1e6:.4g}")
+    elif kind == "conv":
+        time, (fout, vdd) = read_columns(os.path.join(folder, "fout.dat"), 2)
+        rises = after(crossings(time, fout, max(vdd) / 2, "rise"), SETTLE)
+        falls = after(crossings(time, fout, max(vdd) / 2, "fall"), SETTLE)
+        print(f"f_khz = {frequency(rises, skip=0, least=3) / 1e3:.5g}")
+        print(f"duty_pct = {100 * duty(rises, falls, skip=0, least=3):.4g}")
+    elif kind in ("nl", "gain"):
+        time, (fout, vdd, vin) = read_columns(os.path.join(folder, "fout.dat"), 3)
+        points = frequency_per_plateau(time, vin, fout, max(vdd) / 2, skip=2, least=2)
+        for value, freq in points:
+            print(f"f_{round(value * 1e3)}mv_khz = {freq / 1e3:.6g}")
+        inputs, freqs = [p[0] for p in points], [p[1] for p in points]
+        if kind == "nl":
+            print(f"nl_pct_fs = {nonlinearity_pct_fs(inputs, freqs):.4g}")
+        else:
+            if len(points) != 2:
+                raise MeasureError(f"gain needs two input plateaus, found {len(points)}")
+            print(f"gain_khz_v = {(freqs[1] - freqs[0]) / (inputs[1] - inputs[0]) / 1e3:.6g}")
+    else:
+        raise SystemExit(f"unknown figure set {kind}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        print(f"measure failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,45 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -10 60 230 {}
+L 4 -80 10 -60 10 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=VDD dir=inout}
+T {VDD} -55 4 0 0 0.2 0.2 {}
+L 4 -80 30 -60 30 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=VSS dir=inout}
+T {VSS} -55 24 0 0 0.2 0.2 {}
+L 4 -80 50 -60 50 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=VC dir=inout}
+T {VC} -55 44 0 0 0.2 0.2 {}
+L 4 -80 70 -60 70 {}
+B 5 -82.5 67.5 -77.5 72.5 {name=VHR dir=inout}
+T {VHR} -55 64 0 0 0.2 0.2 {}
+L 4 -80 90 -60 90 {}
+B 5 -82.5 87.5 -77.5 92.5 {name=VLR dir=inout}
+T {VLR} -55 84 0 0 0.2 0.2 {}
+L 4 -80 110 -60 110 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=VS dir=inout}
+T {VS} -55 104 0 0 0.2 0.2 {}
+L 4 -80 130 -60 130 {}
+B 5 -82.5 127.5 -77.5 132.5 {name=VR dir=inout}
+T {VR} -55 124 0 0 0.2 0.2 {}
+L 4 -80 150 -60 150 {}
+B 5 -82.5 147.5 -77.5 152.5 {name=FO dir=inout}
+T {FO} -55 144 0 0 0.2 0.2 {}
+L 4 -80 170 -60 170 {}
+B 5 -82.5 167.5 -77.5 172.5 {name=IBC dir=inout}
+T {IBC} -55 164 0 0 0.2 0.2 {}
+L 4 -80 190 -60 190 {}
+B 5 -82.5 187.5 -77.5 192.5 {name=IBF dir=inout}
+T {IBF} -55 184 0 0 0.2 0.2 {}
+L 4 -80 210 -60 210 {}
+B 5 -82.5 207.5 -77.5 212.5 {name=IBO dir=inout}
+T {IBO} -55 204 0 0 0.2 0.2 {}
+T {@symname} -50 235 0 0 0.25 0.25 {}
+T {@name} -50 -30 0 0 0.25 0.25 {}

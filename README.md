@@ -1,0 +1,75 @@
+# pievfc
+
+pievfc is a microwatt voltage-to-frequency converter hard macro for IHP SG13G2 (sg13_lv devices).
+It turns an input of 25 to 400 mV into a square wave of 833 kHz/V (20.8 to 333 kHz) from a
+1.08 to 1.32 V supply over -20 to 85 C, and is trimmed in production by a 6-bit code.
+
+The converter is a current-controlled multivibrator built on the window-comparator technique of
+'High Precision Voltage-to-Frequency Converter' (Cai and Filanovsky). An OTA and a source follower
+force VIN across R_T, so I_T = VIN/R_T. The timing capacitor charges at I_T and discharges at a net
+I_T through a steered 2 I_T. A window comparator with two complementary input stages switches its
+bias between the stages with the same limited-swing signal (VS around VR) that steers 2 I_T, so the
+capacitor swings exactly between V_L and V_H. The window is a reference current (VREF/R19) in R_TH,
+scaled by the trim DAC, so
+
+    f = VIN R19 / (2 R_T C_T VREF R_TH k(code)),   k(code) = 0.7 + 0.6 code/64
+
+less a term 4 t_d f from the comparator's decision delay t_d (about 30 ns).
+
+## Block diagram
+
+    VIN --> [ota] --GV--> [vtoi: follower, R_T] --ID (I_T)--> [mirror] --ICH (I_T)--------+
+             ^ INN <---------- FBV -------'                      | IDIS (2 I_T)           |
+                                                                 v                        v
+    VREF -> [ota] --GR--> [thgen: follower, R19, DAC, R_TH] -> [steer: pair, C_T] <--- VC
+             ^ INN <------ FBR ---'  | VHR VLR   bias             ^ VS   ^ VR             |
+                                     v                            |      |                |
+                    [wincomp: threshold followers, input stages, bias switch,            |
+                     limited-swing output, level shift] <------------- VC ---------------+
+                                     | FO
+                                     v
+                              sg13g2_buf_2 --> FOUT            TRIM[5:0] --> thgen DAC
+
+## Results
+
+RESULTS_TABLE
+
+## Blocks
+
+Leaf cells are xschem schematics in xschem/ holding kit devices only. spice/pievfc.spice is the
+hand-written level above them. Nets between blocks carry 2 fF of estimated wire load and inner
+nets 1 fF, with the kit's cparasitic element.
+
+| cell | ports | contents |
+|---|---|---|
+| ota | VDD VSS INP INN OUT IB | PMOS-input single-stage OTA, input range to 0 V; NMOS pull-down cascoded at about 4 Vt, long simple PMOS pull-up for a high output swing; IB is a 250 nA bias drawn out of the pin |
+| vtoi | VDD VSS G FB ID | NMOS follower 2u/40u onto R_T (6 rppd segments with 7% rhigh, 667 kOhm), 1.35 pF compensation on G |
+| mirror | VDD VSS IIN ICH IDIS VBP VBN | low-voltage cascoded PMOS mirror (IIN, ICH, and an I_T copy), NMOS reference replicating the steering device, two long NMOS unit sinks of I_T each at IDIS |
+| steer | VDD VSS VC VS VR IDIS | NMOS steering pair and the cap_cmim timing capacitor |
+| wincomp | VDD VSS VC VHR VLR VS VR FO IBC IBF IBO | PMOS threshold followers, NMOS stage at V_H, PMOS stage at V_L, NMOS bias switch, decision node and inverters, VS switched between taps of a static rppd ladder around VR, rail-to-rail FO (high while charging) |
+| thgen | VDD VSS G FB VHR VLR TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IBV IBR IBC IBF IBO VBP VBN | follower onto R19 (800 kOhm), PMOS mirror, 6-bit current DAC (107 unit fingers, 75 fixed), R_OFF and R_TH string, five 250 nA bias sinks, VBP and VBN, level-sensing start-up |
+| pievfc | VDD VSS VIN VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FOUT | the macro (spice/pievfc.spice) |
+
+Two ports differ from the plan. TRIM[5:0] is written as six ports TRIM5 (MSB) to TRIM0. The
+mirror's VBN pin is driven by VR, not by thgen's VBN, because its sink reference is a replica of the
+steering device at the steering pair's gate voltage; thgen's VBN output is left unloaded.
+
+The schematics were first typed out from device lists by short scratch scripts, which are not
+kept; they are edited as xschem sources.
+
+## Use
+
+On a fresh machine:
+
+    make sim       # whole converter at CORNER=tt, VIN=0.2: frequency, duty and supply power
+    make test      # own measurement tests, then the sign-off run
+
+`make sim CORNER=ss VIN=0.3` picks another corner and input. `make sweep`, `make trim` and
+`make core-lvs` stop with a message until the model and the wincomp layout exist.
+
+The project needs the machine's `signoff` command, which runs every bench of
+signoff/pievfc.toml at the three corners and judges each figure against the locked limits. Only a
+run whose last line is SIGNOFF PASS is signed off. A figure not yet met, and every part not built
+yet, stands in signoff/pending, which `make signoff` prints before the run.
+
+CI_TIME

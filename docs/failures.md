@@ -1,0 +1,100 @@
+# Design failures
+
+Each entry is a failure met while designing the first cut on the schematic, with its cause and the
+fix that was made. Figures come from schematic block benches unless said otherwise.
+
+## ota
+
+**Single long NMOS pull-down.** The V-to-I loop had only about 42 dB, and VIN - FB moved from
+-1.8 mV to +2.4 mV over 25 to 400 mV (0.22% FS bow at tt). The NMOS output resistance is only about
+80 MOhm. Fixed with an NMOS cascode on the pull-down, biased at about 4 Vt above the sources.
+
+**PMOS cascode at the output.** Its top limit of VDD - 0.2 V collided with the follower gate at
+0.91 V (ss, 1.08 V, 400 mV). Fixed with a simple long PMOS mirror on top, which reaches VDD - 0.1 V;
+the offset change with supply is held by the cascoded mirror-input side.
+
+## vtoi
+
+**Wide follower.** A follower of W/L = 10 leaked more than I_T at ff, 85 C and 25 mV, so the gate
+would have had to go below 0 V. Fixed with a narrow, long follower (2u/40u), which also gave the
+smallest spread of the gate voltage over the corners.
+
+## mirror
+
+**LV-cascoded NMOS diode on a fixed bias.** IDIS/IIN went from 2.07 to 2.59 over the I_T range,
+because the NMOS output resistance is low and IDIS moves opposite to the diode's drain voltage.
+Fixed with a replica of the steering device gated by VR, so the reference drain sits at IDIS, and a
+follower level shift that keeps the replica saturated.
+
+**PMOS cascodes at W/L 0.5.** The output device went into triode (47 mV), and ICH fell 0.7% at ss
+with VC = 0.8 V. Fixed with cascodes of W/L 2.
+
+**Ringing of the ND-NG loop.** After the devices were enlarged, the local level-shift loop rang; a
+capacitor from ND to VSS made it worse. Fixed with 0.5 pF from ND to NG and the follower biased at
+I_T/2.
+
+**Replica sized against the wrong steering device.** The replica had been sized for a 4u/1u
+steering device, and the steering pair was drawn 2u/1u, so the sink reference sat at twice the
+steering pair's current density. Fixed by halving the replica to 1u/1u when the cells were joined.
+
+## steer and wincomp
+
+**Stage currents summed into resistors.** The loop gain was too low: the comparator tripped with
+only about 70% of the tail switched, about 30 mV before each threshold, which shrank the window
+by about 20% and drifted by about 700 ppm/C. Fixed with a high-impedance decision node driving an
+inverter, and a static resistor ladder for the output levels.
+
+**RC at VS.** rppd carries about 54 fF per 100 kOhm unit in the model, so VS fed through 600 kOhm
+or more could not switch in 30 ns. Fixed by switching VS between the taps of a static ladder with
+an inverter.
+
+**Unequal fold mirrors.** A x4 up mirror against a x2 down mirror moved the window by about 25 mV;
+ratios set by width (0.5u against 2u) added 18 mV of offset. Fixed with equal gains from repeated
+identical units.
+
+**Uncascoded NMOS fold mirrors.** The output current rose by 20 to 37% from 0.25 to 0.6 V of drain
+voltage, giving 9 to 18 mV of trip offset. Fixed with low-voltage cascodes (VBC), leaving at most
+3 mV.
+
+**Slow decision node.** The delay was 90 ns, set by the slew of the decision node loaded by
+long-L fold devices. Fixed with 0.45u/0.5u units at x4 and a 500 nA tail.
+
+**PMOS bias switch.** Its tail had 2 mV of margin at ss because VR is high. Fixed with an NMOS
+switch pair.
+
+**Ladder source.** Geometry and channel-length modulation took 7% off the ladder current, giving
++-0.279 V. Fixed with repeated units plus a small extra unit.
+
+## thgen
+
+**Bias mirror ratio.** 2u/4u NMOS sinks gave +19% at a 0.6 V pin against the diode (DIBL in weak
+inversion). Fixed with 1u/20u units in moderate inversion, and the bias diode current re-centred
+on the receivers' pin voltage.
+
+**Start-up stuck half on.** A 0.15u/40u pull-up (142 nA) beat the 125 nA sense device and left the
+injector partly on. Fixed with a 0.15u/100u pull-up and a full 250 nA sense unit.
+
+**Bit-inverter leakage.** 0.5u/0.5u inverters leaked 7 nA each at ff, 85 C. Fixed with 0.15u/10u
+devices (1.9 nA).
+
+**Reference-loop phase margin.** 0.6 pF on G gave 49 to 56 deg with the real ota. Fixed with
+1.94 pF (72 to 76 deg).
+
+**DAC matching.** 0.5u/4u fingers gave a DNL sigma of 0.39 LSB at the 31/32 carry, close to
+non-monotonic. Fixed with L = 20u (0.125 LSB). The first mismatch bench had put each code on its
+own copy of thgen, so it compared different draws; it now steps one copy through the codes.
+
+**Slow threshold settling.** With L = 20u the mirror gate took 12 to 14 us to settle after a 1 us
+ramp. Fixed with a start-up pull-down on that gate (5 to 10 us).
+
+## Whole converter
+
+**Operating point at ss.** The whole-converter operating point did not converge at ss (gmin and
+source stepping and the transient fallback all failed). Every whole-converter bench now starts
+with the supply ramped from 0 V over 1 us, as the macro does in use, and measures after 30 us.
+
+**Time step collapse.** With a print step of 30 to 50 ns, whole-converter transients stopped with
+"timestep too small" at comparator decisions and at the start-up's sense node, at ss and at tt.
+A smaller cap on the internal step (10 ns) and trtol = 1 let every run finish; removing the
+flip-flop load also did, but that load belongs to the benches. Bench input nodes behind 10 kOhm
+also carry 1 pF of source capacitance.
