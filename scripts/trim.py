@@ -19,11 +19,11 @@ DECK = """* {title}
 .include {netlist}
 .include {root}/benches/fixture.inc
 .param vin=0.2 code={code}
-vdd vdd 0 {{vdd}}
+vdd vdd 0 pwl(0 0 1u {{vdd}})
 vvin vin_s 0 {{vin}}
 .control
 save v(fout) v(vdd)
-tran 10n 70u
+tran 50n 70u
 wrdata {data} v(fout) v(vdd)
 .endc
 .end
@@ -56,7 +56,8 @@ def run(code, temp=None):
     if done.returncode != 0 or re.search(r"(?mi)^\s*error|timestep too small", done.stdout + done.stderr):
         raise vfcmeas.MeasureError(f"ngspice failed on {name}: see {name}.log")
     time, (fout, vdd) = vfcmeas.read_columns(os.path.join(folder, name + ".dat"), 2)
-    return vfcmeas.frequency(vfcmeas.crossings(time, fout, max(vdd) / 2, "rise"), skip=2, least=3)
+    rises = vfcmeas.after(vfcmeas.crossings(time, fout, max(vdd) / 2, "rise"), vfcmeas.SETTLE)
+    return vfcmeas.frequency(rises, skip=0, least=3)
 
 
 def search():

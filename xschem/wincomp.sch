@@ -374,44 +374,44 @@ C {lab_pin.sym} 2220 320 0 0 {name=l250 lab=IBO}
 C {lab_pin.sym} 2260 290 0 1 {name=l251 lab=VDD}
 C {lab_pin.sym} 2260 320 0 1 {name=l252 lab=VDD}
 T {+5%: covers clm at 1.08 V} 2285 275 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2240 480 0 0 {name=R1 w=1e-6 l=384.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2240 480 0 0 {name=R1 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2240 450 0 0 {name=l253 lab=LH}
 C {lab_pin.sym} 2240 510 0 0 {name=l254 lab=R1B}
 T {100k units, matched to R19} 2285 435 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2240 640 0 0 {name=R2 w=1e-6 l=384.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2240 640 0 0 {name=R2 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2240 610 0 0 {name=l255 lab=R1B}
 C {lab_pin.sym} 2240 670 0 0 {name=l256 lab=R2B}
-C {sg13g2_pr/rppd.sym} 2240 800 0 0 {name=R3 w=1e-6 l=384.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2240 800 0 0 {name=R3 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2240 770 0 0 {name=l257 lab=R2B}
 C {lab_pin.sym} 2240 830 0 0 {name=l258 lab=R3B}
-C {sg13g2_pr/rppd.sym} 2240 960 0 0 {name=R4 w=1e-6 l=384.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2240 960 0 0 {name=R4 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2240 930 0 0 {name=l259 lab=R3B}
 C {lab_pin.sym} 2240 990 0 0 {name=l260 lab=R4B}
-C {sg13g2_pr/rppd.sym} 2240 1120 0 0 {name=R5 w=1e-6 l=384.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2240 1120 0 0 {name=R5 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2240 1090 0 0 {name=l261 lab=R4B}
 C {lab_pin.sym} 2240 1150 0 0 {name=l262 lab=R5B}
-C {sg13g2_pr/rppd.sym} 2240 1280 0 0 {name=R6 w=1e-6 l=384.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2240 1280 0 0 {name=R6 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2240 1250 0 0 {name=l263 lab=R5B}
 C {lab_pin.sym} 2240 1310 0 0 {name=l264 lab=VR}
 T {LH - VR = I_REF*600k = 0.3 V} 2285 1235 0 0 0.2 0.2 {}
 T {} 2520 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 2560 0 0 0 {name=R7 w=1e-6 l=384.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2560 0 0 0 {name=R7 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2560 -30 0 0 {name=l265 lab=VR}
 C {lab_pin.sym} 2560 30 0 0 {name=l266 lab=R7B}
 T {VR - V0 = 0.3 V} 2605 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2560 160 0 0 {name=R8 w=1e-6 l=384.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2560 160 0 0 {name=R8 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2560 130 0 0 {name=l267 lab=R7B}
 C {lab_pin.sym} 2560 190 0 0 {name=l268 lab=R8B}
-C {sg13g2_pr/rppd.sym} 2560 320 0 0 {name=R9 w=1e-6 l=384.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2560 320 0 0 {name=R9 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2560 290 0 0 {name=l269 lab=R8B}
 C {lab_pin.sym} 2560 350 0 0 {name=l270 lab=R9B}
-C {sg13g2_pr/rppd.sym} 2560 480 0 0 {name=R10 w=1e-6 l=384.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2560 480 0 0 {name=R10 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2560 450 0 0 {name=l271 lab=R9B}
 C {lab_pin.sym} 2560 510 0 0 {name=l272 lab=R10B}
-C {sg13g2_pr/rppd.sym} 2560 640 0 0 {name=R11 w=1e-6 l=384.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2560 640 0 0 {name=R11 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2560 610 0 0 {name=l273 lab=R10B}
 C {lab_pin.sym} 2560 670 0 0 {name=l274 lab=R11B}
-C {sg13g2_pr/rppd.sym} 2560 800 0 0 {name=R12 w=1e-6 l=384.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2560 800 0 0 {name=R12 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2560 770 0 0 {name=l275 lab=R11B}
 C {lab_pin.sym} 2560 830 0 0 {name=l276 lab=V0}
 T {V0: steering replica} 2840 -320 0 0 0.3 0.3 {}
