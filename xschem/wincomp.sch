@@ -427,3 +427,33 @@ C {lab_pin.sym} 2860 160 0 0 {name=l282 lab=V0}
 C {lab_pin.sym} 2900 190 0 1 {name=l283 lab=VSS}
 C {lab_pin.sym} 2900 160 0 1 {name=l284 lab=VSS}
 T {so IDIS ~0.2 V in discharge} 2925 115 0 0 0.2 0.2 {}
+T {decision keeper} 3060 -320 0 0 0.3 0.3 {}
+T {holds Y through the bias handover:} 3060 -290 0 0 0.2 0.2 {}
+T {about 37 nA; weaker left glitches under mismatch} 3060 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 0 0 0 {name=MKPS l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 -30 0 1 {name=l285 lab=VDD}
+C {lab_pin.sym} 3080 0 0 0 {name=l286 lab=IBC}
+C {lab_pin.sym} 3120 30 0 1 {name=l287 lab=KP}
+C {lab_pin.sym} 3120 0 0 1 {name=l288 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 160 0 0 {name=MKP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 130 0 1 {name=l289 lab=KP}
+C {lab_pin.sym} 3080 160 0 0 {name=l290 lab=YB}
+C {lab_pin.sym} 3120 190 0 1 {name=l291 lab=Y}
+C {lab_pin.sym} 3120 160 0 1 {name=l292 lab=VDD}
+T {minimum size: little load on Y and YB} 3145 115 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 320 0 0 {name=MKN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 290 0 1 {name=l293 lab=Y}
+C {lab_pin.sym} 3080 320 0 0 {name=l294 lab=YB}
+C {lab_pin.sym} 3120 350 0 1 {name=l295 lab=KN}
+C {lab_pin.sym} 3120 320 0 1 {name=l296 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 480 0 0 {name=MKNS l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 450 0 1 {name=l297 lab=KN}
+C {lab_pin.sym} 3080 480 0 0 {name=l298 lab=NBS}
+C {lab_pin.sym} 3120 510 0 1 {name=l299 lab=VSS}
+C {lab_pin.sym} 3120 480 0 1 {name=l300 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3300 160 0 0 {name=C17 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3300 130 0 0 {name=l301 lab=KP}
+C {lab_pin.sym} 3300 190 0 0 {name=l302 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3380 160 0 0 {name=C18 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3380 130 0 0 {name=l303 lab=KN}
+C {lab_pin.sym} 3380 190 0 0 {name=l304 lab=VSS}
