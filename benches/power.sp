@@ -10,7 +10,8 @@ vvin vin_s 0 {vin}
 save v(fout) v(vdd) i(vdd)
 tran 50n 60u
 meas tran idd avg i(vdd) from=30u to=60u
-let power = -idd*v(vdd)[0]*1e6
+let supply = v(vdd)[length(v(vdd))-1]
+let power = -idd*supply*1e6
 echo "power_uw = $&power"
 .endc
 

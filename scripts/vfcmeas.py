@@ -71,11 +71,12 @@ def duty(rises, falls, skip=1, least=2):
 def plateaus(time, level, step=1e-3, shortest=0.0):
     """(value, start, end) of each stretch, longer than `shortest`, where the stimulus holds within `step` of one value.
 
-    The value is the stretch's last sample, so a first sample caught on a step's edge does not count."""
+    The value is the stretch's median sample, so a sample caught on a step's edge does not count."""
     found, start = [], 0
     for index in range(1, len(time) + 1):
         if index == len(time) or abs(level[index] - level[start]) > step:
-            found.append((level[index - 1], time[start], time[index - 1]))
+            held = sorted(level[start:index])
+            found.append((held[len(held) // 2], time[start], time[index - 1]))
             start = index
     return [one for one in found if one[2] - one[1] > shortest and one[2] > one[1]]
 

@@ -109,8 +109,8 @@ def test_plateaus_skip_the_ramp():
 
 def test_plateau_value_is_not_the_edge_sample():
     time = [0, 1, 2, 3, 4, 5, 6]
-    level = [0.05, 0.05, 0.05, 0.0255, 0.025, 0.025, 0.025]
-    found = m.plateaus(time, level, step=1e-3)
+    level = [0.05, 0.05, 0.05, 0.0255, 0.025, 0.025, 0.025, 0.0246]
+    found = m.plateaus(time + [7], level, step=1e-3)
     assert [v for v, _, _ in found] == [0.05, 0.025]
 
 

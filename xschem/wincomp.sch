@@ -22,7 +22,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IBC}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {pin diodes, 250 nA} 45 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=MPF l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=MPF l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l5 lab=IBF}
 C {lab_pin.sym} -20 160 0 0 {name=l6 lab=IBF}
 C {lab_pin.sym} 20 130 0 1 {name=l7 lab=VDD}
@@ -32,24 +32,25 @@ C {lab_pin.sym} 20 350 0 1 {name=l9 lab=IBO}
 C {lab_pin.sym} -20 320 0 0 {name=l10 lab=IBO}
 C {lab_pin.sym} 20 290 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 20 320 0 1 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=MPFH l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=MPFH l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 510 0 1 {name=l13 lab=VH}
 C {lab_pin.sym} -20 480 0 0 {name=l14 lab=IBF}
 C {lab_pin.sym} 20 450 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 20 480 0 1 {name=l16 lab=VDD}
 T {125 nA each} 45 435 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MPFL l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MPFL l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 1 {name=l17 lab=VL}
 C {lab_pin.sym} -20 640 0 0 {name=l18 lab=IBF}
 C {lab_pin.sym} 20 610 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 20 640 0 1 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MFH l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MFH l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 830 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} -20 800 0 0 {name=l22 lab=VHR}
 C {lab_pin.sym} 20 770 0 1 {name=l23 lab=VH}
 C {lab_pin.sym} 20 800 0 1 {name=l24 lab=VH}
 T {own wells, no body effect} 45 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MFL l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {large: their mismatch is window error} 45 775 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MFL l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 990 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} -20 960 0 0 {name=l26 lab=VLR}
 C {lab_pin.sym} 20 930 0 1 {name=l27 lab=VL}
@@ -76,12 +77,17 @@ C {lab_pin.sym} 340 290 0 1 {name=l41 lab=SW}
 C {lab_pin.sym} 300 320 0 0 {name=l42 lab=NBS}
 C {lab_pin.sym} 340 350 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 340 320 0 1 {name=l44 lab=VSS}
-T {tail 2 x 250 nA: sets t_d} 365 275 0 0 0.2 0.2 {}
+T {tail 3 x 250 nA: sets t_d} 365 275 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 480 0 0 {name=MSWT2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 450 0 1 {name=l45 lab=SW}
 C {lab_pin.sym} 300 480 0 0 {name=l46 lab=NBS}
 C {lab_pin.sym} 340 510 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 340 480 0 1 {name=l48 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 480 0 0 {name=MSWT3 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 450 0 1 {name=l305 lab=SW}
+C {lab_pin.sym} 140 480 0 0 {name=l306 lab=NBS}
+C {lab_pin.sym} 180 510 0 1 {name=l307 lab=VSS}
+C {lab_pin.sym} 180 480 0 1 {name=l308 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 640 0 0 {name=MS1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 610 0 1 {name=l49 lab=NS1}
 C {lab_pin.sym} 300 640 0 0 {name=l50 lab=VS}
@@ -195,17 +201,17 @@ C {lab_pin.sym} 980 670 0 1 {name=l123 lab=Y}
 C {lab_pin.sym} 940 640 0 0 {name=l124 lab=NU}
 C {lab_pin.sym} 980 610 0 1 {name=l125 lab=VDD}
 C {lab_pin.sym} 980 640 0 1 {name=l126 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 800 0 0 {name=MPB l=0.5u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 800 0 0 {name=MPB l=1u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 830 0 1 {name=l127 lab=N1B}
 C {lab_pin.sym} 940 800 0 0 {name=l128 lab=N1B}
 C {lab_pin.sym} 980 770 0 1 {name=l129 lab=VDD}
 C {lab_pin.sym} 980 800 0 1 {name=l130 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 960 0 0 {name=MPBM l=0.5u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 960 0 0 {name=MPBM l=1u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 990 0 1 {name=l131 lab=ND}
 C {lab_pin.sym} 940 960 0 0 {name=l132 lab=N1B}
 C {lab_pin.sym} 980 930 0 1 {name=l133 lab=VDD}
 C {lab_pin.sym} 980 960 0 1 {name=l134 lab=VDD}
-T {I_b folded to down} 1005 915 0 0 0.2 0.2 {}
+T {I_b folded to down: sets the V_H trip offset, 4x area} 1005 915 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 960 1120 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 960 1090 0 0 {name=l135 lab=NU}
 C {lab_pin.sym} 960 1150 0 0 {name=l136 lab=VSS}
@@ -216,25 +222,25 @@ C {sg13g2_pr/cap_cpara.sym} 960 1440 0 0 {name=C9 model=cparasitic C=1f spicepre
 C {lab_pin.sym} 960 1410 0 0 {name=l139 lab=Y}
 C {lab_pin.sym} 960 1470 0 0 {name=l140 lab=VSS}
 T {down path (cascoded nmos)} 1240 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=MNC l=0.5u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=MNC l=1u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 1 {name=l141 lab=NCM}
 C {lab_pin.sym} 1260 0 0 0 {name=l142 lab=N2C}
 C {lab_pin.sym} 1300 30 0 1 {name=l143 lab=VSS}
 C {lab_pin.sym} 1300 0 0 1 {name=l144 lab=VSS}
 T {cascodes: nmos DIBL} 1325 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 160 0 0 {name=MNCC l=0.5u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 160 0 0 {name=MNCC l=1u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 130 0 1 {name=l145 lab=N2C}
 C {lab_pin.sym} 1260 160 0 0 {name=l146 lab=VBC}
 C {lab_pin.sym} 1300 190 0 1 {name=l147 lab=NCM}
 C {lab_pin.sym} 1300 160 0 1 {name=l148 lab=VSS}
 T {is +30% over 0.35 V} 1325 115 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 320 0 0 {name=MNCM l=0.5u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 320 0 0 {name=MNCM l=1u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 290 0 1 {name=l149 lab=NUM}
 C {lab_pin.sym} 1260 320 0 0 {name=l150 lab=N2C}
 C {lab_pin.sym} 1300 350 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} 1300 320 0 1 {name=l152 lab=VSS}
-T {I_c folded to up} 1325 275 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 480 0 0 {name=MNCMC l=0.5u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {I_c folded to up: sets the V_L trip offset, 4x area} 1325 275 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 480 0 0 {name=MNCMC l=1u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 450 0 1 {name=l153 lab=NU}
 C {lab_pin.sym} 1260 480 0 0 {name=l154 lab=VBC}
 C {lab_pin.sym} 1300 510 0 1 {name=l155 lab=NUM}

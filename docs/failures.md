@@ -98,3 +98,21 @@ with the supply ramped from 0 V over 1 us, as the macro does in use, and measure
 A smaller cap on the internal step (10 ns) and trtol = 1 let every run finish; removing the
 flip-flop load also did, but that load belongs to the benches. Bench input nodes behind 10 kOhm
 also carry 1 pF of source capacitance.
+
+**Double edges at the bias handover.** Under mismatch (2 of 30 samples of the gain bench at tt)
+FOUT made a 40 ns extra pulse at the V_L decision at 100 mV input, so those samples counted twice
+the frequency. The decision node had only just crossed the inverter threshold when VS switched;
+the PMOS stage then lost its tail at once while the NMOS stage's tail, two mirrors away, had not yet
+built up, and the undriven node drifted back. Fixed with a keeper on the decision node (about
+37 nA, from the bias switch's own bias). A 4 nA keeper left one sample glitching. The 37 nA keeper
+adds hysteresis that lengthened the decision delay to 39.8 / 42.6 / 36.9 ns (tt / ss / ff), over
+the 40 ns delay limit at ss; a third 250 nA unit in the comparator tail brought it back to
+30.4 / 31.4 / 28.6 ns, for about 1.1 uW more supply power.
+
+**Gain spread under mismatch.** With the keeper the gain sigma was 5.4% against 4%, with one
+sample deciding very slowly at V_L. The trip offsets that do not cancel between the two
+thresholds come from the two cross-fold mirrors (the NMOS stage's V_C-side current folded down,
+the PMOS stage's V_C-side current folded up) and from the threshold followers; the shared up and
+down mirrors move both trip points together. Those two mirrors were made four times the area
+(0.9u/1u), the followers 8u/2u and their sources 2u/8u, and the gain sigma fell to 1.6%. Enlarging
+every fold mirror instead had given 52 to 57 ns of delay.
