@@ -24,7 +24,7 @@ C {lab_pin.sym} 20 190 0 1 {name=l7 lab=IDIS}
 C {lab_pin.sym} 20 160 0 1 {name=l8 lab=VSS}
 T {VR replica in wincomp: 5x wider} 45 115 0 0 0.2 0.2 {}
 T {timing capacitor} 280 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=CT model=cap_cmim w=44.53e-6 l=44.53e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=CT model=cap_cmim w=44.23e-6 l=44.23e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l9 lab=VC}
 C {lab_pin.sym} 320 30 0 0 {name=l10 lab=VSS}
 T {~3.0 pF, tuned at integration} 365 -45 0 0 0.2 0.2 {}

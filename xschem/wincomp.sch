@@ -43,14 +43,14 @@ C {lab_pin.sym} 20 670 0 1 {name=l17 lab=VL}
 C {lab_pin.sym} -20 640 0 0 {name=l18 lab=IBF}
 C {lab_pin.sym} 20 610 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 20 640 0 1 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MFH l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MFH l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 830 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} -20 800 0 0 {name=l22 lab=VHR}
 C {lab_pin.sym} 20 770 0 1 {name=l23 lab=VH}
 C {lab_pin.sym} 20 800 0 1 {name=l24 lab=VH}
 T {own wells, no body effect} 45 755 0 0 0.2 0.2 {}
-T {large: their mismatch is window error} 45 775 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MFL l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4u/4u: area for window matching, W/L 1 lifts V_L above IDIS when hot} 45 775 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MFL l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 990 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} -20 960 0 0 {name=l26 lab=VLR}
 C {lab_pin.sym} 20 930 0 1 {name=l27 lab=VL}

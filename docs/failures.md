@@ -116,3 +116,10 @@ the PMOS stage's V_C-side current folded up) and from the threshold followers; t
 down mirrors move both trip points together. Those two mirrors were made four times the area
 (0.9u/1u), the followers 8u/2u and their sources 2u/8u, and the gain sigma fell to 1.6%. Enlarging
 every fold mirror instead had given 52 to 57 ns of delay.
+
+**Supply sensitivity when hot.** With 8u/2u threshold followers the supply row failed at ff
+(0.80% over 1.08 to 1.32 V against 0.5%). The followers ran deeper in weak inversion, V_L fell
+to 0.27 V and the bottom of the discharge came within 55 mV of IDIS, so the steering device near
+triode made the discharge depend on VR, which moves a little with the supply through the ladder
+source. Fixed with 4u/4u followers (same area, W/L 1), which lift V_L to 0.31 to 0.34 V at ff;
+the change is then 0.21% at ff.
