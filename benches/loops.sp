@@ -29,6 +29,9 @@ xw4 fbr 0 cparasitic C=2f
 xw5 id 0 cparasitic C=2f
 cload fout 0 10f
 
+* the timing node held mid-window, so the comparator has one operating point
+vhold vc 0 0.5
+
 .control
 save v(innv) v(fbv) v(innr) v(fbr)
 ac dec 20 10 100meg

@@ -21,9 +21,9 @@ R2-1 to R2-5.
        misdirected (drift).
      - serious
      - The 2 I_T sink is a single long NMOS, and VR is built on a replica of the steering device,
-       so IDIS is about 0.19 V during discharge. V_L at ff, 85 C is still only about 0.09 V above
-       IDIS (0.15 V planned). Open.
-     - conv at ff (oscillates), wincomp_margin at ff; drift at ff; pending row vl-margin-hot
+       so IDIS is about 0.2 V during discharge. The threshold followers (4u/4u) keep V_L at 0.31 to
+       0.34 V at ff, 85 C, 0.11 to 0.14 V above IDIS against 0.15 V planned. Partly fixed; open.
+     - conv and supply at ff; wincomp_margin at ff; drift at ff; pending row vl-margin-hot
    * - R2-2
      - No follower size keeps the V-to-I OTA output in range at both ends: ff, 85 C, 25 mV needs a
        gate near 0.05 V, below a folded cascode's two stacked NMOS.
