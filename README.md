@@ -32,7 +32,37 @@ less a term 4 t_d f from the comparator's decision delay t_d (about 30 ns).
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (no layout is drawn yet), from the sign-off run that
+`make test` starts (`signoff run signoff/pievfc.toml`), at the corners tt (1.2 V, 27 C), ss
+(1.08 V, -20 C, slow resistors and capacitors) and ff (1.32 V, 85 C, fast resistors and
+capacitors). Trim and drift find the code from the DAC equation and confirm it on transistors;
+the real-number model is not built yet.
+
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| frequency at 200 mV, code 32 (kHz) | 158.3 .. 175 at tt, 125 .. 208.3 | 162.8 | 134.3 | 202.2 | met |
+| duty at 200 mV (%) | 40 .. 60 | 49.9 | 50.0 | 49.5 | met |
+| nonlinearity, 25 .. 400 mV (% FS) | 1.5 (stretch 0.5 at tt) | 0.45 | 0.45 | 0.55 | met, stretch met |
+| frequency after trim at 200 mV, 1.2 V, 27 C (%) | +-1.5 | +0.39 (code 29) | -0.49 (code 11) | +0.15 (code 55) | met |
+| gain sigma, 30 mismatch samples (sigma/mean) | 0.04 | 0.016 | | | met |
+| drift after trim, -20 .. 85 C (ppm/C) | 300 (stretch 100) | 47 | 52 | 17 | met, stretch met |
+| frequency change over 1.08 .. 1.32 V (%) | 0.5 | 0.01 | 0.06 | 0.21 | met |
+| supply power at 400 mV (uW) | 14 | 13.3 | | | met |
+| V-to-I loop phase margin, 25 / 400 mV (deg) | 60 | 86 / 74 | 86 / 81 | 90 / 74 | met |
+| reference loop phase margin (deg) | 60 | 74 | 76 | 72 | met |
+| start-up, 1 us / 100 us ramp (us) | 50 | 11.0 / 3.3 | 18.5 / 5.0 | 8.1 / 4.8 | met |
+| model against transistors | +-0.5% | | | | not built |
+| trim logic bench, reset test, flow | 0 | | | | not built |
+
+The figure below is made by scripts/plot_transfer.py from the nl runs of that sign-off run: the
+frequency against input at code 32, and its deviation from the least-squares line, whose bow is
+the comparator delay's 4 t_d f term.
+
+![transfer](docs/transfer.png)
+
+The open items are listed in signoff/pending; the review of the plan and its runs is in
+docs/review.md and doc/design_review.rst, and design failures with their fixes in
+docs/failures.md.
 
 ## Blocks
 
@@ -72,4 +102,9 @@ signoff/pievfc.toml at the three corners and judges each figure against the lock
 run whose last line is SIGNOFF PASS is signed off. A figure not yet met, and every part not built
 yet, stands in signoff/pending, which `make signoff` prints before the run.
 
-CI_TIME
+A whole CI run (`.ci/run`: netlisting, the unit tests and the sign-off run with its planted
+fault) took 879 s on 8 cores, ending SIGNOFF OPEN: every row built is met, and the rows of the
+parts not built yet stand open in signoff/pending.
+
+Where the plan named a package the machine serves, it is used as named; xschem, ngspice and
+signoff come with the machine, and pytest and matplotlib (for the plot only) come from PyPI.

@@ -123,3 +123,12 @@ to 0.27 V and the bottom of the discharge came within 55 mV of IDIS, so the stee
 triode made the discharge depend on VR, which moves a little with the supply through the ladder
 source. Fixed with 4u/4u followers (same area, W/L 1), which lift V_L to 0.31 to 0.34 V at ff;
 the change is then 0.21% at ff.
+
+**Loop bench operating point.** Once the benches no longer started from an operating point, the
+loop-gain bench still needed one, and at tt with 400 mV ngspice found none (the comparator has no
+stable state while it oscillates). The bench now holds the timing node at 0.5 V with a bench
+source, so the comparator sits in one state while both loops are measured.
+
+**Power read as zero.** After the supply became a ramp, the power bench multiplied the mean supply
+current by the supply voltage at time zero and printed 0 uW, which a maximum-only row would have
+passed. It now uses the supply's settled value.

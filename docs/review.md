@@ -8,16 +8,16 @@ run are run by CI.
 
 | finding | test or run | result now |
 |---|---|---|
-| DR-1 window at 1.08 V | wincomp_margin at ss and ff, codes 0 and 63 (`signoff sim`, block bench); conv and nl rows at ss | complementary stages work at ss; at ss, code 63 the NMOS pair is 51 mV into triode while charging (V_H = 0.86 V) and MTP keeps 31 mV; conv at ss DR1_CONV |
-| DR-2 centring | conv rows at tt, ss and ff; trim bench prints the code | DR2_CONV; trim code at tt DR2_TRIM |
-| DR-3 delay over corners | wincomp_delay at tt, ss, ff (`signoff sim`, block bench, schematic); extracted run waits for the layout | 29.5 / 35.7 / 23.6 ns (tt / ss / ff) before the ladder units were made equal to R19's; not rerun since |
-| DR-4 swing flat and large | wincomp_margin at ss and ff (`signoff sim`); drift row at ff | VS - VR = +-0.308 V at ss, +-0.336 V at ff, equal in both states and codes; drift at ff DR4_DRIFT |
+| DR-1 window at 1.08 V | wincomp_margin at ss and ff, codes 0 and 63 (`signoff sim`, block bench); conv and nl rows at ss | at ss, 1.08 V, -20 C the window is V_L 0.466 .. 0.495 V, V_H 0.675 .. 0.881 V over codes 0 .. 63 and VS - VR = +-0.311 V in both states; per-device margins were printed on the first wincomp netlist only (NMOS pair 51 mV into triode at code 63 while charging, MTP 31 mV) and not rerun since; conv at ss 134.3 kHz, nl at ss 0.45% FS |
+| DR-2 centring | conv rows at tt, ss and ff; trim bench prints the code | code 32 gives 162.8 / 134.3 / 202.2 kHz (tt / ss / ff); trimmed codes 29 / 11 / 55, each at least 8 codes from an end |
+| DR-3 delay over corners | wincomp_delay at tt, ss, ff (`signoff sim`, block bench, schematic); extracted run waits for the layout | 30.2 / 31.5 / 28.4 ns (tt / ss / ff) on the final netlist (`signoff sim signoff/pievfc.toml wincomp_delay --corner tt,ss,ff`); the row is judged in CI once signoff/wincomp.toml exists |
+| DR-4 swing flat and large | wincomp_margin at ss and ff (`signoff sim`); drift row at ff | VS - VR = +-0.311 V at ss, +-0.340 V at ff, equal in both states and codes (9% apart, not flat); drift after trim at ff 17 ppm/C |
 | DR-5 model agreement | model_agreement row | not run: no model yet (pending) |
 | DR-6 bounded trim measurement | trim_rtl cases FOUT stuck low and high, 120 kHz, code change mid-period | not run: no trim controller yet (pending) |
-| DR-7 start-up origin and ramps | startup row at 1 us and 100 us ramps, every corner; vref_late (`signoff sim vref_late --corner tt`); start-up branch current in thgen_startup (`signoff sim`, block bench) | DR7_STARTUP; VREF 30 us after VDD: second edge 4.5 us after VREF, frequency and reference within 0.07% of settled (tt); start-up branches carry about 0 pA after start at tt, ss, ff |
-| DR-8 V-to-I headroom | vtoi_dc at ss, 1.08 V, -20 C, 400 mV (`signoff sim`, block bench); nl row at ss; vtoi_dc sweep to 0.6 V | OTA output 0.911 V with 0.169 V of headroom, follower Vds 0.173 V, I_T/VIN 1.345 uS; I_T monotonic to 0.6 V at every corner (block level); nl at ss DR8_NL; whole converter to 0.6 V not run yet |
-| R2-1 discharge near V_L when hot | conv and drift at ff; wincomp_margin at ff | IDIS about 0.19 V, V_L about 0.29 V at ff: margin 0.09 V against 0.15 V planned (open, pending) |
-| R2-2 OTA output range at both ends | vtoi_dc at tt, ss, ff | gate 0.18 V (ff, 25 mV) to 0.91 V (ss, 400 mV), inside the OTA's range; loop gain at ff, 25 mV only 29 dB |
+| DR-7 start-up origin and ramps | startup row at 1 us and 100 us ramps, every corner; vref_late (`signoff sim vref_late --corner tt`); start-up branch current in thgen_startup (`signoff sim`, block bench) | startup 11.0 / 18.5 / 8.1 us (1 us ramp) and 3.3 / 5.0 / 4.8 us (100 us ramp) at tt / ss / ff, each with frequency and reference within 0.2% of settled; VREF 30 us after VDD: second edge 4.5 us after VREF, frequency and reference within 0.07% of settled (tt); start-up branches carry about 0 pA after start at tt, ss, ff |
+| DR-8 V-to-I headroom | vtoi_dc at ss, 1.08 V, -20 C, 400 mV (`signoff sim`, block bench); nl row at ss; vtoi_dc sweep to 0.6 V | OTA output 0.911 V with 0.169 V of headroom, follower Vds 0.173 V, I_T/VIN 1.345 uS; I_T monotonic to 0.6 V at every corner (block level); nl at ss 0.45% FS; whole converter to 0.6 V not run yet |
+| R2-1 discharge near V_L when hot | conv and drift at ff; wincomp_margin at ff | IDIS 0.198 .. 0.203 V and V_L 0.311 .. 0.341 V at ff over codes 0 .. 63: margin 0.11 .. 0.14 V against 0.15 V planned (open, pending); supply change at ff 0.21% |
+| R2-2 OTA output range at both ends | vtoi_dc at tt, ss, ff; loops row | gate 0.18 V (ff, 25 mV) to 0.91 V (ss, 400 mV), inside the OTA's range; the V-to-I loop gain at ff, 25 mV is only 29 dB (nonlinearity at ff 0.55% FS) |
 | R2-3 start-up in a wrong state | startup row; tests/test_vfcmeas.py | bench fails unless the periods after start and the reference loop agree within 1%; unit tests cover a wrong reference, a slow start and edges before the supply is up |
 | R2-4 trim beyond its range | trim_rtl | not built (pending row trim-logic) |
 | R2-5 stored code with CLK still | trim_rtl reset test | not built (pending row trim-logic) |
