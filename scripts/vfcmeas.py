@@ -178,9 +178,23 @@ def startup(run, reference, bottom=1.08, tolerance=0.01, threshold=None, settle=
     return edges[1] - origin, early / settled - 1, feedback[-1] / reference - 1
 
 
+def recovery(time, stimulus, output, threshold, quiet=20e-6):
+    """Edges while the input is held at zero (after `quiet`), and the frequency before and after."""
+    stretches = plateaus(time, stimulus, shortest=1e-6)
+    zero = [index for index, (value, _, _) in enumerate(stretches) if abs(value) < 1e-3]
+    if len(stretches) != 3 or zero != [1]:
+        raise MeasureError("the input must step from a level to zero and back")
+    rises = crossings(time, output, threshold, "rise")
+    (_, begin, end), (_, off, on), (_, back, stop) = stretches
+    stray = [edge for edge in rises if off + quiet < edge <= on]
+    before = frequency([edge for edge in rises if begin <= edge <= end], skip=2, least=2)
+    after = frequency([edge for edge in rises if back <= edge <= stop], skip=2, least=2)
+    return len(stray), before, after
+
+
 def main(argv):
     if len(argv) != 3:
-        raise SystemExit("usage: vfcmeas.py conv|nl|gain|supply|startup|vref_late FOLDER")
+        raise SystemExit("usage: vfcmeas.py conv|nl|gain|supply|startup|vref_late|recover FOLDER")
     kind, folder = argv[1], argv[2]
     if kind == "supply":
         freqs = {}
@@ -204,6 +218,13 @@ def main(argv):
         print(f"late_freq_err_pct = {100 * freq_error:.3g}")
         print(f"late_ref_err_pct = {100 * ref_error:.3g}")
         print(f"vref_late_start_us = {delay * 1e6:.4g}")
+    elif kind == "recover":
+        time, (fout, vdd, vin) = read_columns(os.path.join(folder, "fout.dat"), 3)
+        stray, first, last = recovery(time, vin, fout, max(vdd) / 2)
+        print(f"edges_at_zero = {stray}")
+        print(f"f_before_khz = {first / 1e3:.6g}")
+        print(f"f_after_khz = {last / 1e3:.6g}")
+        print(f"recover_err_pct = {error_pct(last, first):.3g}")
     elif kind == "conv":
         time, (fout, vdd) = read_columns(os.path.join(folder, "fout.dat"), 2)
         rises = after(crossings(time, fout, max(vdd) / 2, "rise"), SETTLE)

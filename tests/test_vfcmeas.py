@@ -204,3 +204,41 @@ def test_startup_ignores_edges_before_the_supply_is_up():
     run = ramp_run(166.7e3, 0.4, tramp=100e-6, delay=-95e-6, stop=200e-6)
     delay, _, _ = m.startup(run, 0.4)
     assert 0 < delay < 6e-6
+
+
+def stepped(levels, freq_per_volt=833.3e3, dt=2e-8, stray_at=None):
+    """(time, fout, vin) for input levels held for the given durations; a stray edge at stray_at."""
+    time, fout, vin = [], [], []
+    t, phase = 0.0, 0.0
+    for level, duration in levels:
+        stop = t + duration
+        while t < stop:
+            phase += dt * freq_per_volt * level
+            high = phase % 1 < 0.5 if level > 0 else False
+            if stray_at is not None and stray_at <= t < stray_at + 1e-7:
+                high = True
+            time.append(t)
+            fout.append(1.2 if high else 0.0)
+            vin.append(level)
+            t += dt
+    return time, fout, vin
+
+
+def test_recovery_counts_no_edges_at_zero():
+    time, fout, vin = stepped([(0.2, 40e-6), (0.0, 60e-6), (0.2, 40e-6)])
+    stray, before, after = m.recovery(time, vin, fout, 0.6)
+    assert stray == 0
+    assert before == pytest.approx(166.66e3, rel=2e-3)
+    assert after == pytest.approx(166.66e3, rel=2e-3)
+
+
+def test_recovery_sees_a_stray_edge():
+    time, fout, vin = stepped([(0.2, 40e-6), (0.0, 60e-6), (0.2, 40e-6)], stray_at=80e-6)
+    stray, _, _ = m.recovery(time, vin, fout, 0.6)
+    assert stray == 1
+
+
+def test_recovery_needs_the_zero_step():
+    time, fout, vin = stepped([(0.2, 40e-6), (0.1, 60e-6), (0.2, 40e-6)])
+    with pytest.raises(m.MeasureError):
+        m.recovery(time, vin, fout, 0.6)
