@@ -23,14 +23,14 @@ R2-1 to R2-5.
      - The 2 I_T sink is a single long NMOS, and VR is built on a replica of the steering device,
        so IDIS is about 0.2 V during discharge. The threshold followers (4u/4u) keep V_L at 0.31 to
        0.34 V at ff, 85 C, 0.11 to 0.14 V above IDIS against 0.15 V planned. Partly fixed; open.
-     - conv and supply at ff; wincomp_margin at ff; drift at ff; pending row vl-margin-hot
+     - row discharge_headroom (pending at ff); conv, supply and drift at ff
    * - R2-2
      - No follower size keeps the V-to-I OTA output in range at both ends: ff, 85 C, 25 mV needs a
        gate near 0.05 V, below a folded cascode's two stacked NMOS.
      - serious
      - A narrow, long follower (2u/40u) raises the low-end gate, and the OTA's output branch uses a
        low-biased NMOS cascode and a simple long PMOS, reaching 0.15 to VDD - 0.1 V.
-     - vtoi_dc at tt, ss and ff (gate 0.18 to 0.91 V); nl at every corner
+     - rows vtoi_gate_low and vtoi_headroom_high (vtoi_dc, every corner); nl at every corner
    * - R2-3
      - The start-up row passes when the reference settles in a wrong state, and edges made before
        VDD reaches 1.08 V can give a negative time.

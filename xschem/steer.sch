@@ -27,4 +27,4 @@ T {timing capacitor} 280 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=CT model=cap_cmim w=44.23e-6 l=44.23e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l9 lab=VC}
 C {lab_pin.sym} 320 30 0 0 {name=l10 lab=VSS}
-T {~3.0 pF, tuned at integration} 365 -45 0 0 0.2 0.2 {}
+T {2.93 pF: centres 162.8 kHz at 200 mV, tt} 365 -45 0 0 0.2 0.2 {}

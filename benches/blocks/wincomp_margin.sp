@@ -47,6 +47,7 @@ xst VDD 0 VC VS VR IDIS steer
 xw VDD 0 VC VHR VLR VS VR FO IBC IBF IBO wincomp
 .tran 5n 22u
 .control
+set worst = 1
 foreach cd 0 63
   alterparam code=$cd
   reset
@@ -62,6 +63,11 @@ foreach cd 0 63
   echo "v_h_code$cd = $&vh"
   echo "v_l_code$cd = $&vl"
   echo "idis_dis_code$cd = $&idis_dis"
+  let margin = vl - idis_dis
+  if margin < $worst
+    set worst = "$&margin"
+  end
 end
+echo "vl_idis_margin_v = $worst"
 .endc
 .end
