@@ -17,15 +17,8 @@ TARGET = 166.667e3
 DECK = """* {title}
 .include {header}
 .include {netlist}
-.include {root}/benches/fixture.inc
-.param vin=0.2 code={code}
-vdd vdd 0 pwl(0 0 1u {{vdd}})
-vvin vin_s 0 {{vin}}
-.control
-save v(fout) v(vdd)
-tran 50n 70u
-wrdata {data} v(fout) v(vdd)
-.endc
+.include {root}/benches/conv.sp
+.param code={code}
 .end
 """
 
@@ -43,20 +36,23 @@ def header_at(temp):
 
 
 def run(code, temp=None):
-    """Frequency at 200 mV at one trim code, from a whole-converter transient."""
+    """Frequency at 200 mV at one trim code: the conv bench, with the code set after it."""
     folder = os.environ["SIGNOFF_DIR"]
     name = f"code{code}" + (f"_{temp:g}C" if temp is not None else "")
     deck = os.path.join(folder, name + ".sp")
     with open(deck, "w") as handle:
         handle.write(DECK.format(title=name, header=header_at(temp), netlist=os.environ["SIGNOFF_NETLIST"],
-                                 root=ROOT, code=code, data=name + ".dat"))
+                                 root=ROOT, code=code))
     done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=1800)
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?mi)^\s*error|timestep too small", done.stdout + done.stderr):
         raise vfcmeas.MeasureError(f"ngspice failed on {name}: see {name}.log")
+    if not os.path.exists(os.path.join(folder, "fout.dat")):
+        raise vfcmeas.MeasureError(f"{name} wrote no waveform")
+    os.replace(os.path.join(folder, "fout.dat"), os.path.join(folder, name + ".dat"))
     time, (fout, vdd) = vfcmeas.read_columns(os.path.join(folder, name + ".dat"), 2)
-    rises = vfcmeas.after(vfcmeas.crossings(time, fout, max(vdd) / 2, "rise"), vfcmeas.SETTLE)
+    rises = vfcmeas.later_than(vfcmeas.crossings(time, fout, max(vdd) / 2, "rise"), vfcmeas.SETTLE)
     return vfcmeas.frequency(rises, skip=0, least=3)
 
 

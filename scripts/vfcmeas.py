@@ -1,6 +1,5 @@
 """Figures of the converter from simulated waveforms: frequency, duty, nonlinearity, drift, trim."""
 
-import math
 import os
 import sys
 
@@ -81,9 +80,10 @@ def plateaus(time, level, step=1e-3, shortest=0.0):
     return [one for one in found if one[2] - one[1] > shortest and one[2] > one[1]]
 
 
-def frequency_per_plateau(time, stimulus, output, threshold, skip=1, least=2, step=1e-3, shortest=1e-6):
-    """Frequency of the output on each plateau of the stimulus, dropping the first `skip` edges of each."""
-    rises = crossings(time, output, threshold, "rise")
+def frequency_per_plateau(time, stimulus, output, threshold, skip=1, least=2, step=1e-3, shortest=1e-6, start=0.0):
+    """Frequency of the output on each plateau of the stimulus, dropping the first `skip` edges of each
+    and every edge before `start` (the start-up)."""
+    rises = later_than(crossings(time, output, threshold, "rise"), start)
     results = []
     for value, start, end in plateaus(time, stimulus, step, shortest):
         inside = [edge for edge in rises if start <= edge <= end]
@@ -143,7 +143,7 @@ def error_pct(value, target):
 SETTLE = 30e-6
 
 
-def after(edges, start):
+def later_than(edges, start):
     return [edge for edge in edges if edge > start]
 
 
@@ -202,7 +202,7 @@ def main(argv):
             time, (fout, vdd) = read_columns(os.path.join(folder, f"fout_{name}.dat"), 2)
             if abs(max(vdd) - volts) > 1e-3:
                 raise MeasureError(f"fout_{name}.dat was run at {max(vdd):g} V")
-            freqs[volts] = frequency(after(crossings(time, fout, volts / 2, "rise"), SETTLE), skip=0, least=3)
+            freqs[volts] = frequency(later_than(crossings(time, fout, volts / 2, "rise"), SETTLE), skip=0, least=3)
             print(f"f_{name}_khz = {freqs[volts] / 1e3:.6g}")
         print(f"f_change_pct = {100 * (max(freqs.values()) - min(freqs.values())) / freqs[1.2]:.4g}")
     elif kind == "startup":
@@ -227,13 +227,13 @@ def main(argv):
         print(f"recover_err_pct = {error_pct(last, first):.3g}")
     elif kind == "conv":
         time, (fout, vdd) = read_columns(os.path.join(folder, "fout.dat"), 2)
-        rises = after(crossings(time, fout, max(vdd) / 2, "rise"), SETTLE)
-        falls = after(crossings(time, fout, max(vdd) / 2, "fall"), SETTLE)
+        rises = later_than(crossings(time, fout, max(vdd) / 2, "rise"), SETTLE)
+        falls = later_than(crossings(time, fout, max(vdd) / 2, "fall"), SETTLE)
         print(f"f_khz = {frequency(rises, skip=0, least=3) / 1e3:.5g}")
         print(f"duty_pct = {100 * duty(rises, falls, skip=0, least=3):.4g}")
     elif kind in ("nl", "gain"):
         time, (fout, vdd, vin) = read_columns(os.path.join(folder, "fout.dat"), 3)
-        points = frequency_per_plateau(time, vin, fout, max(vdd) / 2, skip=2, least=2)
+        points = frequency_per_plateau(time, vin, fout, max(vdd) / 2, skip=2, least=2, start=SETTLE)
         for value, freq in points:
             print(f"f_{round(value * 1e3)}mv_khz = {freq / 1e3:.6g}")
         inputs, freqs = [p[0] for p in points], [p[1] for p in points]

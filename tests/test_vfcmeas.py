@@ -242,3 +242,18 @@ def test_recovery_needs_the_zero_step():
     time, fout, vin = stepped([(0.2, 40e-6), (0.1, 60e-6), (0.2, 40e-6)])
     with pytest.raises(m.MeasureError):
         m.recovery(time, vin, fout, 0.6)
+
+
+def test_plateau_frequency_drops_start_up_edges():
+    time, fout, vin, phase = [], [], [], 0.0
+    for index in range(6000):
+        t = index * 2e-8
+        freq = 833.3e3 * 0.4 * (0.8 if t < 20e-6 else 1.0)
+        phase += 2e-8 * freq
+        time.append(t)
+        fout.append(1.2 if phase % 1 < 0.5 else 0.0)
+        vin.append(0.4)
+    settled = m.frequency_per_plateau(time, vin, fout, 0.6, skip=2, least=2, start=30e-6)
+    early = m.frequency_per_plateau(time, vin, fout, 0.6, skip=2, least=2)
+    assert settled[0][1] == pytest.approx(833.3e3 * 0.4, rel=2e-3)
+    assert abs(early[0][1] / (833.3e3 * 0.4) - 1) > 5e-3
