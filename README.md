@@ -42,7 +42,7 @@ the real-number model is not built yet.
 |---|---|---|---|---|---|
 | frequency at 200 mV, code 32 (kHz) | 158.3 .. 175 at tt, 125 .. 208.3 | 162.8 | 134.3 | 202.2 | met |
 | duty at 200 mV (%) | 40 .. 60 | 49.9 | 50.0 | 49.5 | met |
-| nonlinearity, 25 .. 400 mV (% FS) | 1.5 (stretch 0.5 at tt) | 0.45 | 0.45 | 0.55 | met, stretch met |
+| nonlinearity, 25 .. 400 mV (% FS) | 1.5 (stretch 0.5 at tt) | 0.45 | 0.45 | 0.51 | met, stretch met |
 | frequency after trim at 200 mV, 1.2 V, 27 C (%) | +-1.5 | +0.39 (code 29) | -0.49 (code 11) | +0.15 (code 55) | met |
 | gain sigma, 30 mismatch samples (sigma/mean) | 0.04 | 0.016 | | | met |
 | drift after trim, -20 .. 85 C (ppm/C) | 300 (stretch 100) | 47 | 52 | 17 | met, stretch met |
@@ -105,7 +105,7 @@ run whose last line is SIGNOFF PASS is signed off. A figure not yet met, and eve
 yet, stands in signoff/pending, which `make signoff` prints before the run.
 
 A whole CI run (`.ci/run`: netlisting, the unit tests and the sign-off run with its planted
-fault) took 856 s on 8 cores, ending SIGNOFF OPEN: every row built is met, and the rows of the
+fault) took 1034 s on 8 cores, ending SIGNOFF OPEN: every row built is met, and the rows of the
 parts not built yet stand open in signoff/pending.
 
 Where the plan named a package the machine serves, it is used as named; xschem, ngspice and

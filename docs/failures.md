@@ -132,3 +132,8 @@ source, so the comparator sits in one state while both loops are measured.
 **Power read as zero.** After the supply became a ramp, the power bench multiplied the mean supply
 current by the supply voltage at time zero and printed 0 uW, which a maximum-only row would have
 passed. It now uses the supply's settled value.
+
+**Start-up periods in the full-scale point.** The nl and gain benches dropped only the first two
+edges of each input plateau, so the first plateau still held periods from the start-up (up to 3%
+long at ff), which biased the 400 mV point and gave 0.55% FS at ff. Edges before 30 us are now
+dropped as in conv, and the first plateaus are 10 us longer; nl at ff is 0.51% FS.

@@ -17,7 +17,7 @@ run are run by CI.
 | DR-7 start-up origin and ramps | startup row at 1 us and 100 us ramps, every corner; vref_late (`signoff sim vref_late --corner tt`); start-up branch current in thgen_startup (`signoff sim`, block bench) | startup 11.0 / 18.5 / 8.1 us (1 us ramp) and 3.3 / 5.0 / 4.8 us (100 us ramp) at tt / ss / ff, each with frequency and reference within 0.2% of settled; VREF 30 us after VDD: second edge 4.5 us after VREF, frequency and reference within 0.07% of settled (tt); start-up branches carry about 0 pA after start at tt, ss, ff |
 | DR-8 V-to-I headroom | vtoi_dc at ss, 1.08 V, -20 C, 400 mV (`signoff sim`, block bench); nl row at ss; vtoi_dc sweep to 0.6 V | OTA output 0.911 V with 0.169 V of headroom, follower Vds 0.173 V, I_T/VIN 1.345 uS; I_T monotonic to 0.6 V at every corner (block level); nl at ss 0.45% FS; the whole converter stays monotonic to 0.6 V (`signoff sim signoff/pievfc.toml conv --corner tt,ss,ff --at vin=0.5,0.6`: 395.3 / 442.6, 304.7 / 306.6, 483.7 / 568.6 kHz at tt / ss / ff), compressing above about 0.45 V at ss |
 | R2-1 discharge near V_L when hot | row discharge_headroom (wincomp_margin, every corner); conv, supply and drift at ff | IDIS 0.198 .. 0.203 V and V_L 0.311 .. 0.341 V at ff over codes 0 .. 63: margin 0.114 V at ff against 0.15 V (0.198 tt, 0.270 ss; open, pending); supply change at ff 0.21% |
-| R2-2 OTA output range at both ends | rows vtoi_gate_low and vtoi_headroom_high (vtoi_dc, every corner); loops row | gate 0.18 V (ff, 25 mV) to 0.91 V (ss, 400 mV), inside the OTA's range; the V-to-I loop gain at ff, 25 mV is only 29 dB (nonlinearity at ff 0.55% FS) |
+| R2-2 OTA output range at both ends | rows vtoi_gate_low and vtoi_headroom_high (vtoi_dc, every corner); loops row | gate 0.18 V (ff, 25 mV) to 0.91 V (ss, 400 mV), inside the OTA's range; the V-to-I loop gain at ff, 25 mV is only 29 dB (nonlinearity at ff 0.51% FS) |
 | R2-3 start-up in a wrong state | startup row; tests/test_vfcmeas.py | bench fails unless the periods after start and the reference loop agree within 1%; unit tests cover a wrong reference, a slow start and edges before the supply is up |
 | R2-4 trim beyond its range | trim_rtl | not built (pending row trim-logic) |
 | R2-5 stored code with CLK still | trim_rtl reset test | not built (pending row trim-logic) |
