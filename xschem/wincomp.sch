@@ -55,12 +55,6 @@ C {lab_pin.sym} 20 990 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} -20 960 0 0 {name=l26 lab=VLR}
 C {lab_pin.sym} 20 930 0 1 {name=l27 lab=VL}
 C {lab_pin.sym} 20 960 0 1 {name=l28 lab=VL}
-C {sg13g2_pr/cap_cpara.sym} 0 1120 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 1090 0 0 {name=l29 lab=VH}
-C {lab_pin.sym} 0 1150 0 0 {name=l30 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 1280 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 1250 0 0 {name=l31 lab=VL}
-C {lab_pin.sym} 0 1310 0 0 {name=l32 lab=VSS}
 T {bias switch} 280 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=MPSB l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 30 0 1 {name=l33 lab=NBS}
@@ -122,15 +116,6 @@ C {lab_pin.sym} 340 1470 0 1 {name=l69 lab=PBP}
 C {lab_pin.sym} 300 1440 0 0 {name=l70 lab=PBP}
 C {lab_pin.sym} 340 1410 0 1 {name=l71 lab=VDD}
 C {lab_pin.sym} 340 1440 0 1 {name=l72 lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 320 1600 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 320 1570 0 0 {name=l73 lab=SW}
-C {lab_pin.sym} 320 1630 0 0 {name=l74 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 320 1760 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 320 1730 0 0 {name=l75 lab=PBP}
-C {lab_pin.sym} 320 1790 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 320 1920 0 0 {name=C16 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 320 1890 0 0 {name=l77 lab=NS1}
-C {lab_pin.sym} 320 1950 0 0 {name=l78 lab=VSS}
 T {input stages} 600 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=MTN l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 1 {name=l79 lab=TN}
@@ -167,12 +152,6 @@ C {lab_pin.sym} 620 800 0 0 {name=l100 lab=VL}
 C {lab_pin.sym} 660 770 0 1 {name=l101 lab=TP}
 C {lab_pin.sym} 660 800 0 1 {name=l102 lab=TP}
 T {own well: headroom} 685 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 960 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 640 930 0 0 {name=l103 lab=TN}
-C {lab_pin.sym} 640 990 0 0 {name=l104 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 640 1120 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 640 1090 0 0 {name=l105 lab=TP}
-C {lab_pin.sym} 640 1150 0 0 {name=l106 lab=VSS}
 T {up path (pmos mirrors)} 920 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MPU l=0.5u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 30 0 1 {name=l107 lab=NU}
@@ -212,15 +191,6 @@ C {lab_pin.sym} 940 960 0 0 {name=l132 lab=N1B}
 C {lab_pin.sym} 980 930 0 1 {name=l133 lab=VDD}
 C {lab_pin.sym} 980 960 0 1 {name=l134 lab=VDD}
 T {I_b folded to down: sets the V_H trip offset, 4x area} 1005 915 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 960 1120 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 960 1090 0 0 {name=l135 lab=NU}
-C {lab_pin.sym} 960 1150 0 0 {name=l136 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 960 1280 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 960 1250 0 0 {name=l137 lab=N1B}
-C {lab_pin.sym} 960 1310 0 0 {name=l138 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 960 1440 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 960 1410 0 0 {name=l139 lab=Y}
-C {lab_pin.sym} 960 1470 0 0 {name=l140 lab=VSS}
 T {down path (cascoded nmos)} 1240 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=MNC l=1u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 1 {name=l141 lab=NCM}
@@ -267,15 +237,6 @@ C {lab_pin.sym} 1260 1120 0 0 {name=l170 lab=VBC}
 C {lab_pin.sym} 1300 1150 0 1 {name=l171 lab=VSS}
 C {lab_pin.sym} 1300 1120 0 1 {name=l172 lab=VSS}
 T {low W/L: ~Vgs+0.12} 1325 1075 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 1280 0 0 {name=C10 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1280 1250 0 0 {name=l173 lab=N2C}
-C {lab_pin.sym} 1280 1310 0 0 {name=l174 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1280 1440 0 0 {name=C11 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1280 1410 0 0 {name=l175 lab=ND}
-C {lab_pin.sym} 1280 1470 0 0 {name=l176 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1280 1600 0 0 {name=C12 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1280 1570 0 0 {name=l177 lab=VBC}
-C {lab_pin.sym} 1280 1630 0 0 {name=l178 lab=VSS}
 T {down x4 into Y} 1560 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MNDK1 l=0.5u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l179 lab=YM}
@@ -352,15 +313,6 @@ C {lab_pin.sym} 1900 800 0 0 {name=l232 lab=YB}
 C {lab_pin.sym} 1940 830 0 1 {name=l233 lab=V0}
 C {lab_pin.sym} 1940 800 0 1 {name=l234 lab=VSS}
 T {swing from the ladder} 1965 755 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1920 960 0 0 {name=C13 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1920 930 0 0 {name=l235 lab=YB}
-C {lab_pin.sym} 1920 990 0 0 {name=l236 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1920 1120 0 0 {name=C14 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1920 1090 0 0 {name=l237 lab=LH}
-C {lab_pin.sym} 1920 1150 0 0 {name=l238 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1920 1280 0 0 {name=C15 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1920 1250 0 0 {name=l239 lab=V0}
-C {lab_pin.sym} 1920 1310 0 0 {name=l240 lab=VSS}
 T {swing ladder: I_REF in 6+6 rppd units} 2200 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 0 0 0 {name=MPL1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 30 0 1 {name=l241 lab=LH}
@@ -457,9 +409,3 @@ C {lab_pin.sym} 3120 450 0 1 {name=l297 lab=KN}
 C {lab_pin.sym} 3080 480 0 0 {name=l298 lab=NBS}
 C {lab_pin.sym} 3120 510 0 1 {name=l299 lab=VSS}
 C {lab_pin.sym} 3120 480 0 1 {name=l300 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3300 160 0 0 {name=C17 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3300 130 0 0 {name=l301 lab=KP}
-C {lab_pin.sym} 3300 190 0 0 {name=l302 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 3380 160 0 0 {name=C18 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3380 130 0 0 {name=l303 lab=KN}
-C {lab_pin.sym} 3380 190 0 0 {name=l304 lab=VSS}
