@@ -6,12 +6,14 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XHOME := $(CURDIR)/build/xhome
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
+.DELETE_ON_ERROR:
+
 .PHONY: netlist sim signoff test unit sweep trim core-lvs clean
 
 netlist: $(NETLISTS)
 
 # xschem comments out the top cell's .subckt lines; the top-level SPICE needs them
-build/xschem/%.spice: xschem/%.sch
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(XHOME)/.xschem
 	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@

@@ -1,6 +1,7 @@
 * pievfc: voltage-to-frequency converter macro
 
-.subckt pievfc VDD VSS VIN VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FOUT
+* core with the timing node as a port, so block benches can hold it
+.subckt pievfc_core VDD VSS VIN VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FO VC
 
 * input v-to-i loop
 xotav VDD VSS VIN FBV GV IBV ota
@@ -8,15 +9,12 @@ xvtoi VDD VSS GV FBV ID vtoi
 
 * reference loop, thresholds and biases
 xotar VDD VSS VREF FBR GR IBR ota
-xthgen VDD VSS GR FBR VHR VLR TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IBV IBR IBC IBF IBO VBP VBN thgen
+xthgen VDD VSS GR FBR VHR VLR TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IBV IBR IBC IBO VBP thgen
 
 * timing node
 xmirror VDD VSS ID VC IDIS VBP VR mirror
 xsteer VDD VSS VC VS VR IDIS steer
-xwincomp VDD VSS VC VHR VLR VS VR FO IBC IBF IBO wincomp
-
-* output buffer
-xbuf FOUT FO VDD VSS sg13g2_buf_2
+xwincomp VDD VSS VC VHR VLR VS VR FO IBC IBO wincomp
 
 * wire loads between blocks
 xw1 GV VSS cparasitic C=2f
@@ -34,9 +32,12 @@ xw12 FO VSS cparasitic C=2f
 xw13 IBV VSS cparasitic C=2f
 xw14 IBR VSS cparasitic C=2f
 xw15 IBC VSS cparasitic C=2f
-xw16 IBF VSS cparasitic C=2f
 xw17 IBO VSS cparasitic C=2f
 xw18 VBP VSS cparasitic C=2f
-xw19 VBN VSS cparasitic C=2f
 
+.ends pievfc_core
+
+.subckt pievfc VDD VSS VIN VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FOUT
+xcore VDD VSS VIN VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FO VC pievfc_core
+xbuf FOUT FO VDD VSS sg13g2_buf_2
 .ends pievfc

@@ -11,52 +11,52 @@ C {iopin.sym} -400 -340 0 0 {name=p4 lab=ICH}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=IDIS}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=VBP}
 C {iopin.sym} -400 -280 0 0 {name=p7 lab=VBN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPI l=12u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPI l=12u w=48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=IIN}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=YI}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MPIC l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MPIC l=4u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 1 {name=l5 lab=YI}
 C {lab_pin.sym} -20 -150 0 0 {name=l6 lab=VBP}
 C {lab_pin.sym} 20 -120 0 1 {name=l7 lab=IIN}
 C {lab_pin.sym} 20 -150 0 1 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MPO l=12u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MPO l=12u w=48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 180 -300 0 0 {name=l10 lab=IIN}
 C {lab_pin.sym} 220 -270 0 1 {name=l11 lab=YO}
 C {lab_pin.sym} 220 -300 0 1 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -150 0 0 {name=MPOC l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -150 0 0 {name=MPOC l=4u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -180 0 1 {name=l13 lab=YO}
 C {lab_pin.sym} 180 -150 0 0 {name=l14 lab=VBP}
 C {lab_pin.sym} 220 -120 0 1 {name=l15 lab=ICH}
 C {lab_pin.sym} 220 -150 0 1 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MP3 l=12u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MP3 l=12u w=48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 380 -300 0 0 {name=l18 lab=IIN}
 C {lab_pin.sym} 420 -270 0 1 {name=l19 lab=Y3}
 C {lab_pin.sym} 420 -300 0 1 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -150 0 0 {name=MP3C l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -150 0 0 {name=MP3C l=4u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -180 0 1 {name=l21 lab=Y3}
 C {lab_pin.sym} 380 -150 0 0 {name=l22 lab=VBP}
 C {lab_pin.sym} 420 -120 0 1 {name=l23 lab=ND}
 C {lab_pin.sym} 420 -150 0 1 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 50 0 0 {name=MNDC l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 50 0 0 {name=MNDC l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 20 0 1 {name=l25 lab=ND}
 C {lab_pin.sym} 380 50 0 0 {name=l26 lab=VBN}
 C {lab_pin.sym} 420 80 0 1 {name=l27 lab=XD}
 C {lab_pin.sym} 420 50 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MND l=24u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MND l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 1 {name=l29 lab=XD}
 C {lab_pin.sym} 380 200 0 0 {name=l30 lab=NG}
 C {lab_pin.sym} 420 230 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 420 200 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 50 0 0 {name=MNF l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 50 0 0 {name=MNF l=30u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 20 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 180 50 0 0 {name=l34 lab=ND}
 C {lab_pin.sym} 220 80 0 1 {name=l35 lab=NG}
 C {lab_pin.sym} 220 50 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MNK l=24u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MNK l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l37 lab=NG}
 C {lab_pin.sym} 180 200 0 0 {name=l38 lab=NG}
 C {lab_pin.sym} 220 230 0 1 {name=l39 lab=VSS}
@@ -64,12 +64,12 @@ C {lab_pin.sym} 220 200 0 1 {name=l40 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 100 -40 0 0 {name=CF model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 -70 0 0 {name=l41 lab=ND}
 C {lab_pin.sym} 100 -10 0 0 {name=l42 lab=NG}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MNS1 l=24u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MNS1 l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l43 lab=IDIS}
 C {lab_pin.sym} 580 200 0 0 {name=l44 lab=NG}
 C {lab_pin.sym} 620 230 0 1 {name=l45 lab=VSS}
 C {lab_pin.sym} 620 200 0 1 {name=l46 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MNS2 l=24u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MNS2 l=8u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l47 lab=IDIS}
 C {lab_pin.sym} 780 200 0 0 {name=l48 lab=NG}
 C {lab_pin.sym} 820 230 0 1 {name=l49 lab=VSS}
@@ -97,13 +97,13 @@ C {lab_pin.sym} 1480 270 0 0 {name=l63 lab=NG}
 C {lab_pin.sym} 1480 330 0 0 {name=l64 lab=VSS}
 T {i_t mirror: matched units, lv cascode on vbp} -60 -370 0 0 0.2 0.2 {}
 T {input vsg keeps iin >= vin + 0.1} -60 -350 0 0 0.2 0.2 {}
-T {cascodes w/l 2: yo ~ vdd-0.12 at 600n,} -60 -90 0 0 0.2 0.2 {}
-T {mpoc saturated to vc 0.8 at 37n (ss)} -60 -70 0 0 0.2 0.2 {}
-T {replica of steer vr device (half w):} 440 0 0 0 0.2 0.2 {}
-T {xd = idis when vbn = vr} 440 20 0 0 0.2 0.2 {}
-T {level shift: mndc saturated} 100 -10 0 0 0.2 0.2 {}
+T {48u/12u and 32u/4u, weak inversion: mpo and mpoc} -60 -90 0 0 0.2 0.2 {}
+T {50 mv past vdss to v_h = 0.71 v at ss, code 63} -60 -70 0 0 0.2 0.2 {}
+T {replica of steer mr at half its density:} 440 0 0 0 0.2 0.2 {}
+T {xd slightly above idis, mnd saturated} 440 20 0 0 0.2 0.2 {}
+T {level shift: mnd saturated at 25 mv, ff} 100 -10 0 0 0.2 0.2 {}
 T {follower bias i_t/2} 100 270 0 0 0.2 0.2 {}
 T {bypasses follower pole} 20 -60 0 0 0.2 0.2 {}
-T {two unit sinks, single long nmos:} 560 270 0 0 0.2 0.2 {}
-T {no cascode, idis ~0.15..0.3} 560 290 0 0 0.2 0.2 {}
+T {two unit sinks 8u/8u: vdss 0.145 v at ff,} 560 270 0 0 0.2 0.2 {}
+T {mr cascodes them, idis 0.17 .. 0.28 v} 560 290 0 0 0.2 0.2 {}
 T {wire load estimates} 1000 360 0 0 0.2 0.2 {}

@@ -19,10 +19,8 @@ C {iopin.sym} -600 -180 0 0 {name=p12 lab=TRIM0}
 C {iopin.sym} -600 -160 0 0 {name=p13 lab=IBV}
 C {iopin.sym} -600 -140 0 0 {name=p14 lab=IBR}
 C {iopin.sym} -600 -120 0 0 {name=p15 lab=IBC}
-C {iopin.sym} -600 -100 0 0 {name=p16 lab=IBF}
 C {iopin.sym} -600 -80 0 0 {name=p17 lab=IBO}
 C {iopin.sym} -600 -60 0 0 {name=p18 lab=VBP}
-C {iopin.sym} -600 -40 0 0 {name=p19 lab=VBN}
 T {reference loop: vref across r19} -40 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPD l=20u w=53.5u ng=107 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=VDD}
@@ -106,7 +104,7 @@ T {threshold string} 760 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 -300 0 0 {name=RS1 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -330 0 0 {name=l51 lab=VHR}
 C {lab_pin.sym} 800 -270 0 0 {name=l52 lab=rth_1}
-T {r_th: 6 units} 830 -320 0 0 0.2 0.2 {}
+T {r_th: 4 units, dv = 0.2 v at code 32} 830 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 -210 0 0 {name=RS2 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -240 0 0 {name=l53 lab=rth_1}
 C {lab_pin.sym} 800 -180 0 0 {name=l54 lab=rth_2}
@@ -115,17 +113,29 @@ C {lab_pin.sym} 800 -150 0 0 {name=l55 lab=rth_2}
 C {lab_pin.sym} 800 -90 0 0 {name=l56 lab=rth_3}
 C {sg13g2_pr/rppd.sym} 800 -30 0 0 {name=RS4 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -60 0 0 {name=l57 lab=rth_3}
-C {lab_pin.sym} 800 0 0 0 {name=l58 lab=rth_4}
+C {lab_pin.sym} 800 0 0 0 {name=l58 lab=VLR}
 C {sg13g2_pr/rppd.sym} 800 60 0 0 {name=RS5 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 30 0 0 {name=l59 lab=rth_4}
-C {lab_pin.sym} 800 90 0 0 {name=l60 lab=rth_5}
+C {lab_pin.sym} 800 30 0 0 {name=l59 lab=VLR}
+C {lab_pin.sym} 800 90 0 0 {name=l60 lab=ro_1}
 C {sg13g2_pr/rppd.sym} 800 150 0 0 {name=RS6 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 120 0 0 {name=l61 lab=rth_5}
-C {lab_pin.sym} 800 180 0 0 {name=l62 lab=VLR}
+C {lab_pin.sym} 800 120 0 0 {name=l61 lab=ro_1}
+C {lab_pin.sym} 800 180 0 0 {name=l62 lab=ro_2}
 C {sg13g2_pr/rppd.sym} 800 240 0 0 {name=RS7 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 210 0 0 {name=l63 lab=VLR}
-C {lab_pin.sym} 800 270 0 0 {name=l64 lab=VSS}
-T {r_off: 1 unit} 830 220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 210 0 0 {name=l63 lab=ro_2}
+C {lab_pin.sym} 800 270 0 0 {name=l64 lab=ro_3}
+C {sg13g2_pr/rppd.sym} 800 330 0 0 {name=RS8 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 300 0 0 {name=lrs8_1 lab=ro_3}
+C {lab_pin.sym} 800 360 0 0 {name=lrs8_2 lab=ro_4}
+C {sg13g2_pr/rppd.sym} 800 420 0 0 {name=RS9 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 390 0 0 {name=lrs9_1 lab=ro_4}
+C {lab_pin.sym} 800 450 0 0 {name=lrs9_2 lab=ro_5}
+C {sg13g2_pr/rppd.sym} 800 510 0 0 {name=RS10 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 480 0 0 {name=lrs10_1 lab=ro_5}
+C {lab_pin.sym} 800 540 0 0 {name=lrs10_2 lab=ro_6}
+C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=RS11 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 570 0 0 {name=lrs11_1 lab=ro_6}
+C {lab_pin.sym} 800 630 0 0 {name=lrs11_2 lab=VSS}
+T {r_off: 7 units carry all 138 dac fingers: v_l fixed at 0.45 v} 830 220 0 0 0.2 0.2 {}
 T {dac: fixed 75/107 and bits 1..32/107} 1060 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=MDF l=20u w=37.5u ng=75 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -330 0 1 {name=l65 lab=VDD}
@@ -153,10 +163,10 @@ C {lab_pin.sym} 1470 -150 0 1 {name=l80 lab=VDD}
 T {to vhr} 1520 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1450 0 0 0 {name=MSB0 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1470 -30 0 1 {name=l81 lab=D0}
-C {lab_pin.sym} 1470 30 0 1 {name=l82 lab=VSS}
+C {lab_pin.sym} 1470 30 0 1 {name=l82 lab=VLR}
 C {lab_pin.sym} 1430 0 0 0 {name=l83 lab=TRIM0}
 C {lab_pin.sym} 1470 0 0 1 {name=l84 lab=VDD}
-T {to dump (vss)} 1520 -20 0 0 0.2 0.2 {}
+T {off current to v_l} 1520 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1450 150 0 0 {name=MIP0 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1470 120 0 1 {name=l85 lab=VDD}
 C {lab_pin.sym} 1470 180 0 1 {name=l86 lab=TB0}
@@ -181,7 +191,7 @@ C {lab_pin.sym} 1780 -150 0 0 {name=l99 lab=TB1}
 C {lab_pin.sym} 1820 -150 0 1 {name=l100 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MSB1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l101 lab=D1}
-C {lab_pin.sym} 1820 30 0 1 {name=l102 lab=VSS}
+C {lab_pin.sym} 1820 30 0 1 {name=l102 lab=VLR}
 C {lab_pin.sym} 1780 0 0 0 {name=l103 lab=TRIM1}
 C {lab_pin.sym} 1820 0 0 1 {name=l104 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 150 0 0 {name=MIP1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -207,7 +217,7 @@ C {lab_pin.sym} 2130 -150 0 0 {name=l119 lab=TB2}
 C {lab_pin.sym} 2170 -150 0 1 {name=l120 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2150 0 0 0 {name=MSB2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2170 -30 0 1 {name=l121 lab=D2}
-C {lab_pin.sym} 2170 30 0 1 {name=l122 lab=VSS}
+C {lab_pin.sym} 2170 30 0 1 {name=l122 lab=VLR}
 C {lab_pin.sym} 2130 0 0 0 {name=l123 lab=TRIM2}
 C {lab_pin.sym} 2170 0 0 1 {name=l124 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2150 150 0 0 {name=MIP2 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -233,7 +243,7 @@ C {lab_pin.sym} 2480 -150 0 0 {name=l139 lab=TB3}
 C {lab_pin.sym} 2520 -150 0 1 {name=l140 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 0 0 0 {name=MSB3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 -30 0 1 {name=l141 lab=D3}
-C {lab_pin.sym} 2520 30 0 1 {name=l142 lab=VSS}
+C {lab_pin.sym} 2520 30 0 1 {name=l142 lab=VLR}
 C {lab_pin.sym} 2480 0 0 0 {name=l143 lab=TRIM3}
 C {lab_pin.sym} 2520 0 0 1 {name=l144 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 150 0 0 {name=MIP3 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -259,7 +269,7 @@ C {lab_pin.sym} 2830 -150 0 0 {name=l159 lab=TB4}
 C {lab_pin.sym} 2870 -150 0 1 {name=l160 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2850 0 0 0 {name=MSB4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2870 -30 0 1 {name=l161 lab=D4}
-C {lab_pin.sym} 2870 30 0 1 {name=l162 lab=VSS}
+C {lab_pin.sym} 2870 30 0 1 {name=l162 lab=VLR}
 C {lab_pin.sym} 2830 0 0 0 {name=l163 lab=TRIM4}
 C {lab_pin.sym} 2870 0 0 1 {name=l164 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2850 150 0 0 {name=MIP4 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -285,7 +295,7 @@ C {lab_pin.sym} 3180 -150 0 0 {name=l179 lab=TB5}
 C {lab_pin.sym} 3220 -150 0 1 {name=l180 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 0 0 0 {name=MSB5 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 -30 0 1 {name=l181 lab=D5}
-C {lab_pin.sym} 3220 30 0 1 {name=l182 lab=VSS}
+C {lab_pin.sym} 3220 30 0 1 {name=l182 lab=VLR}
 C {lab_pin.sym} 3180 0 0 0 {name=l183 lab=TRIM5}
 C {lab_pin.sym} 3220 0 0 1 {name=l184 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 150 0 0 {name=MIP5 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -298,7 +308,7 @@ C {lab_pin.sym} 3220 240 0 1 {name=l189 lab=TB5}
 C {lab_pin.sym} 3220 300 0 1 {name=l190 lab=VSS}
 C {lab_pin.sym} 3180 270 0 0 {name=l191 lab=TRIM5}
 C {lab_pin.sym} 3220 270 0 1 {name=l192 lab=VSS}
-T {bias: sinks of i_ref/2, vbp, vbn} 3610 -460 0 0 0.2 0.2 {}
+T {bias: sinks of i_ref/2, vbp} 3610 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3650 -300 0 0 {name=MPB l=20u w=25.5u ng=51 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3670 -330 0 1 {name=l193 lab=VDD}
 C {lab_pin.sym} 3670 -270 0 1 {name=l194 lab=NBD}
@@ -327,40 +337,23 @@ C {lab_pin.sym} 4570 -180 0 1 {name=l209 lab=IBC}
 C {lab_pin.sym} 4570 -120 0 1 {name=l210 lab=VSS}
 C {lab_pin.sym} 4530 -150 0 0 {name=l211 lab=NBD}
 C {lab_pin.sym} 4570 -150 0 1 {name=l212 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4850 -150 0 0 {name=MB4 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4870 -180 0 1 {name=l213 lab=IBF}
-C {lab_pin.sym} 4870 -120 0 1 {name=l214 lab=VSS}
-C {lab_pin.sym} 4830 -150 0 0 {name=l215 lab=NBD}
-C {lab_pin.sym} 4870 -150 0 1 {name=l216 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5150 -150 0 0 {name=MB5 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5170 -180 0 1 {name=l217 lab=IBO}
 C {lab_pin.sym} 5170 -120 0 1 {name=l218 lab=VSS}
 C {lab_pin.sym} 5130 -150 0 0 {name=l219 lab=NBD}
 C {lab_pin.sym} 5170 -150 0 1 {name=l220 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5450 -300 0 0 {name=MVP l=10u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5450 -300 0 0 {name=MVP l=14u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5470 -330 0 1 {name=l221 lab=VDD}
 C {lab_pin.sym} 5470 -270 0 1 {name=l222 lab=VBP}
 C {lab_pin.sym} 5430 -300 0 0 {name=l223 lab=VBP}
 C {lab_pin.sym} 5470 -300 0 1 {name=l224 lab=VDD}
-T {vbp diode} 5520 -320 0 0 0.2 0.2 {}
+T {vbp diode: mpo 50 mv past vdss at ss, 400 mv} 5520 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5450 -150 0 0 {name=MVPS l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5470 -180 0 1 {name=l225 lab=VBP}
 C {lab_pin.sym} 5470 -120 0 1 {name=l226 lab=VSS}
 C {lab_pin.sym} 5430 -150 0 0 {name=l227 lab=NBD}
 C {lab_pin.sym} 5470 -150 0 1 {name=l228 lab=VSS}
-T {double l: 125 na} 5520 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5750 -300 0 0 {name=MVNS l=20u w=13.5u ng=27 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5770 -330 0 1 {name=l229 lab=VDD}
-C {lab_pin.sym} 5770 -270 0 1 {name=l230 lab=VBN}
-C {lab_pin.sym} 5730 -300 0 0 {name=l231 lab=PD}
-C {lab_pin.sym} 5770 -300 0 1 {name=l232 lab=VDD}
-T {27 fingers: 126 na} 5820 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5750 -150 0 0 {name=MVN l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5770 -180 0 1 {name=l233 lab=VBN}
-C {lab_pin.sym} 5770 -120 0 1 {name=l234 lab=VSS}
-C {lab_pin.sym} 5730 -150 0 0 {name=l235 lab=VBN}
-C {lab_pin.sym} 5770 -150 0 1 {name=l236 lab=VSS}
-T {vbn diode} 5820 -170 0 0 0.2 0.2 {}
+T {125 na} 5520 -170 0 0 0.2 0.2 {}
 T {estimated wire loads} -40 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 850 0 0 {name=CP1 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 0 820 0 0 {name=l237 lab=G}

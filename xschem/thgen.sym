@@ -52,17 +52,11 @@ T {IBR} 75 24 0 1 0.2 0.2 {}
 B 5 97.5 47.5 102.5 52.5 {name=IBC dir=inout}
 L 4 80 50 100 50 {}
 T {IBC} 75 44 0 1 0.2 0.2 {}
-B 5 97.5 67.5 102.5 72.5 {name=IBF dir=inout}
-L 4 80 70 100 70 {}
-T {IBF} 75 64 0 1 0.2 0.2 {}
 B 5 97.5 87.5 102.5 92.5 {name=IBO dir=inout}
 L 4 80 90 100 90 {}
 T {IBO} 75 84 0 1 0.2 0.2 {}
 B 5 97.5 107.5 102.5 112.5 {name=VBP dir=inout}
 L 4 80 110 100 110 {}
 T {VBP} 75 104 0 1 0.2 0.2 {}
-B 5 97.5 127.5 102.5 132.5 {name=VBN dir=inout}
-L 4 80 130 100 130 {}
-T {VBN} 75 124 0 1 0.2 0.2 {}
 T {@symname} -30 -30 0 0 0.25 0.25 {}
 T {@name} -30 -50 0 0 0.25 0.25 {}

@@ -13,48 +13,19 @@ C {iopin.sym} -300 -100 0 0 {name=p6 lab=VS}
 C {iopin.sym} -300 -80 0 0 {name=p7 lab=VR}
 C {iopin.sym} -300 -60 0 0 {name=p8 lab=FO}
 C {iopin.sym} -300 -40 0 0 {name=p9 lab=IBC}
-C {iopin.sym} -300 -20 0 0 {name=p10 lab=IBF}
 C {iopin.sym} -300 0 0 0 {name=p11 lab=IBO}
-T {bias pins, followers} -40 -320 0 0 0.3 0.3 {}
+T {bias pins} -40 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPC l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=IBC}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IBC}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {pin diodes, 250 nA} 45 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 160 0 0 {name=MPF l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 190 0 1 {name=l5 lab=IBF}
-C {lab_pin.sym} -20 160 0 0 {name=l6 lab=IBF}
-C {lab_pin.sym} 20 130 0 1 {name=l7 lab=VDD}
-C {lab_pin.sym} 20 160 0 1 {name=l8 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=MPO l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 350 0 1 {name=l9 lab=IBO}
 C {lab_pin.sym} -20 320 0 0 {name=l10 lab=IBO}
 C {lab_pin.sym} 20 290 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 20 320 0 1 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=MPFH l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 510 0 1 {name=l13 lab=VH}
-C {lab_pin.sym} -20 480 0 0 {name=l14 lab=IBF}
-C {lab_pin.sym} 20 450 0 1 {name=l15 lab=VDD}
-C {lab_pin.sym} 20 480 0 1 {name=l16 lab=VDD}
-T {125 nA each} 45 435 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 640 0 0 {name=MPFL l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 670 0 1 {name=l17 lab=VL}
-C {lab_pin.sym} -20 640 0 0 {name=l18 lab=IBF}
-C {lab_pin.sym} 20 610 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 20 640 0 1 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MFH l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 830 0 1 {name=l21 lab=VSS}
-C {lab_pin.sym} -20 800 0 0 {name=l22 lab=VHR}
-C {lab_pin.sym} 20 770 0 1 {name=l23 lab=VH}
-C {lab_pin.sym} 20 800 0 1 {name=l24 lab=VH}
-T {own wells, no body effect} 45 755 0 0 0.2 0.2 {}
-T {4u/4u: area for window matching, W/L 1 lifts V_L above IDIS when hot} 45 775 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MFL l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 990 0 1 {name=l25 lab=VSS}
-C {lab_pin.sym} -20 960 0 0 {name=l26 lab=VLR}
-C {lab_pin.sym} 20 930 0 1 {name=l27 lab=VL}
-C {lab_pin.sym} 20 960 0 1 {name=l28 lab=VL}
 T {bias switch} 280 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=MPSB l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 30 0 1 {name=l33 lab=NBS}
@@ -125,7 +96,7 @@ C {lab_pin.sym} 660 0 0 1 {name=l82 lab=VSS}
 T {nmos tail, charging} 685 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 160 0 0 {name=M1A l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 130 0 1 {name=l83 lab=NU}
-C {lab_pin.sym} 620 160 0 0 {name=l84 lab=VH}
+C {lab_pin.sym} 620 160 0 0 {name=l84 lab=VHR}
 C {lab_pin.sym} 660 190 0 1 {name=l85 lab=TN}
 C {lab_pin.sym} 660 160 0 1 {name=l86 lab=VSS}
 T {decides at V_H} 685 115 0 0 0.2 0.2 {}
@@ -148,7 +119,7 @@ C {lab_pin.sym} 660 640 0 1 {name=l98 lab=TP}
 T {decides at V_L} 685 595 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 800 0 0 {name=M2D l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 830 0 1 {name=l99 lab=ND}
-C {lab_pin.sym} 620 800 0 0 {name=l100 lab=VL}
+C {lab_pin.sym} 620 800 0 0 {name=l100 lab=VLR}
 C {lab_pin.sym} 660 770 0 1 {name=l101 lab=TP}
 C {lab_pin.sym} 660 800 0 1 {name=l102 lab=TP}
 T {own well: headroom} 685 755 0 0 0.2 0.2 {}
@@ -332,59 +303,59 @@ C {lab_pin.sym} 2220 320 0 0 {name=l250 lab=IBO}
 C {lab_pin.sym} 2260 290 0 1 {name=l251 lab=VDD}
 C {lab_pin.sym} 2260 320 0 1 {name=l252 lab=VDD}
 T {+5%: covers clm at 1.08 V} 2285 275 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2240 480 0 0 {name=R1 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2240 480 0 0 {name=R1 w=1e-6 l=63.775e-6 model=rppd body=VSS spiceprefix=X b=5 m=1}
 C {lab_pin.sym} 2240 450 0 0 {name=l253 lab=LH}
 C {lab_pin.sym} 2240 510 0 0 {name=l254 lab=R1B}
 T {100k units, matched to R19} 2285 435 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2240 640 0 0 {name=R2 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2240 640 0 0 {name=R2 w=1e-6 l=63.775e-6 model=rppd body=VSS spiceprefix=X b=5 m=1}
 C {lab_pin.sym} 2240 610 0 0 {name=l255 lab=R1B}
 C {lab_pin.sym} 2240 670 0 0 {name=l256 lab=R2B}
-C {sg13g2_pr/rppd.sym} 2240 800 0 0 {name=R3 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2240 800 0 0 {name=R3 w=1e-6 l=63.775e-6 model=rppd body=VSS spiceprefix=X b=5 m=1}
 C {lab_pin.sym} 2240 770 0 0 {name=l257 lab=R2B}
 C {lab_pin.sym} 2240 830 0 0 {name=l258 lab=R3B}
-C {sg13g2_pr/rppd.sym} 2240 960 0 0 {name=R4 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2240 960 0 0 {name=R4 w=1e-6 l=63.775e-6 model=rppd body=VSS spiceprefix=X b=5 m=1}
 C {lab_pin.sym} 2240 930 0 0 {name=l259 lab=R3B}
 C {lab_pin.sym} 2240 990 0 0 {name=l260 lab=R4B}
-C {sg13g2_pr/rppd.sym} 2240 1120 0 0 {name=R5 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2240 1120 0 0 {name=R5 w=1e-6 l=63.775e-6 model=rppd body=VSS spiceprefix=X b=5 m=1}
 C {lab_pin.sym} 2240 1090 0 0 {name=l261 lab=R4B}
 C {lab_pin.sym} 2240 1150 0 0 {name=l262 lab=R5B}
-C {sg13g2_pr/rppd.sym} 2240 1280 0 0 {name=R6 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2240 1280 0 0 {name=R6 w=1e-6 l=63.775e-6 model=rppd body=VSS spiceprefix=X b=5 m=1}
 C {lab_pin.sym} 2240 1250 0 0 {name=l263 lab=R5B}
 C {lab_pin.sym} 2240 1310 0 0 {name=l264 lab=VR}
 T {LH - VR = I_REF*600k = 0.3 V} 2285 1235 0 0 0.2 0.2 {}
 T {} 2520 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 2560 0 0 0 {name=R7 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2560 0 0 0 {name=R7 w=1e-6 l=63.775e-6 model=rppd body=VSS spiceprefix=X b=5 m=1}
 C {lab_pin.sym} 2560 -30 0 0 {name=l265 lab=VR}
 C {lab_pin.sym} 2560 30 0 0 {name=l266 lab=R7B}
 T {VR - V0 = 0.3 V} 2605 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2560 160 0 0 {name=R8 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2560 160 0 0 {name=R8 w=1e-6 l=63.775e-6 model=rppd body=VSS spiceprefix=X b=5 m=1}
 C {lab_pin.sym} 2560 130 0 0 {name=l267 lab=R7B}
 C {lab_pin.sym} 2560 190 0 0 {name=l268 lab=R8B}
-C {sg13g2_pr/rppd.sym} 2560 320 0 0 {name=R9 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2560 320 0 0 {name=R9 w=1e-6 l=63.775e-6 model=rppd body=VSS spiceprefix=X b=5 m=1}
 C {lab_pin.sym} 2560 290 0 0 {name=l269 lab=R8B}
 C {lab_pin.sym} 2560 350 0 0 {name=l270 lab=R9B}
-C {sg13g2_pr/rppd.sym} 2560 480 0 0 {name=R10 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2560 480 0 0 {name=R10 w=1e-6 l=63.775e-6 model=rppd body=VSS spiceprefix=X b=5 m=1}
 C {lab_pin.sym} 2560 450 0 0 {name=l271 lab=R9B}
 C {lab_pin.sym} 2560 510 0 0 {name=l272 lab=R10B}
-C {sg13g2_pr/rppd.sym} 2560 640 0 0 {name=R11 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2560 640 0 0 {name=R11 w=1e-6 l=63.775e-6 model=rppd body=VSS spiceprefix=X b=5 m=1}
 C {lab_pin.sym} 2560 610 0 0 {name=l273 lab=R10B}
 C {lab_pin.sym} 2560 670 0 0 {name=l274 lab=R11B}
-C {sg13g2_pr/rppd.sym} 2560 800 0 0 {name=R12 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2560 800 0 0 {name=R12 w=1e-6 l=63.775e-6 model=rppd body=VSS spiceprefix=X b=5 m=1}
 C {lab_pin.sym} 2560 770 0 0 {name=l275 lab=R11B}
 C {lab_pin.sym} 2560 830 0 0 {name=l276 lab=V0}
 T {V0: steering replica} 2840 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 0 0 0 {name=MN0A l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 0 0 0 {name=MN0A l=1u w=18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2900 -30 0 1 {name=l277 lab=V0}
 C {lab_pin.sym} 2860 0 0 0 {name=l278 lab=V0}
 C {lab_pin.sym} 2900 30 0 1 {name=l279 lab=VSS}
 C {lab_pin.sym} 2900 0 0 1 {name=l280 lab=VSS}
-T {2 x 5u/1u at I_REF: 5x MR width,} 2925 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 160 0 0 {name=MN0B l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 x 18u/1u at I_REF: low vgs puts} 2925 -45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 160 0 0 {name=MN0B l=1u w=18u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2900 130 0 1 {name=l281 lab=V0}
 C {lab_pin.sym} 2860 160 0 0 {name=l282 lab=V0}
 C {lab_pin.sym} 2900 190 0 1 {name=l283 lab=VSS}
 C {lab_pin.sym} 2900 160 0 1 {name=l284 lab=VSS}
-T {so IDIS ~0.2 V in discharge} 2925 115 0 0 0.2 0.2 {}
+T {IDIS 50 mV past the sinks' vdss at ff, 400 mV} 2925 115 0 0 0.2 0.2 {}
 T {decision keeper} 3060 -320 0 0 0.3 0.3 {}
 T {holds Y through the bias handover:} 3060 -290 0 0 0.2 0.2 {}
 T {about 37 nA; weaker left glitches under mismatch} 3060 -270 0 0 0.2 0.2 {}

@@ -35,9 +35,6 @@ T {FO} -55 144 0 0 0.2 0.2 {}
 L 4 -80 170 -60 170 {}
 B 5 -82.5 167.5 -77.5 172.5 {name=IBC dir=inout}
 T {IBC} -55 164 0 0 0.2 0.2 {}
-L 4 -80 190 -60 190 {}
-B 5 -82.5 187.5 -77.5 192.5 {name=IBF dir=inout}
-T {IBF} -55 184 0 0 0.2 0.2 {}
 L 4 -80 210 -60 210 {}
 B 5 -82.5 207.5 -77.5 212.5 {name=IBO dir=inout}
 T {IBO} -55 204 0 0 0.2 0.2 {}

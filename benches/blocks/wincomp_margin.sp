@@ -1,73 +1,147 @@
-* wincomp_margin: static states at codes 0 and 63, VS-VR and saturation margins
-.param vin=0.4 code=0
-.param kcode={0.7+0.6*code/64}
-vdd VDD 0 {vdd}
-* i_ref = vref/R19 in an 8-unit rppd string; biases are its halves, as thgen makes them
-vref nref 0 {vref}
-vmr nref nr0 0
-xr19a nr0 nr1 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xr19b nr1 nr2 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xr19c nr2 nr3 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xr19d nr3 nr4 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xr19e nr4 nr5 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xr19f nr5 nr6 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xr19g nr6 nr7 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xr19h nr7 0 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-fbc IBC 0 vmr 0.5
-fbf IBF 0 vmr 0.5
-fbo IBO 0 vmr 0.5
-* window string: I_TH = k*I_REF into R_OFF (1 unit) + R_TH (6 units)
-fth 0 VHR vmr {kcode}
-xt1 VHR t1 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xt2 t1 t2 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xt3 t2 t3 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xt4 t3 t4 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xt5 t4 t5 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xt6 t5 VLR 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xt7 VLR 0 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-* I_T = vin/R_T, R_T = 620k rppd + 47k rhigh as planned
-vin nin 0 {vin}
-vmt nin ni0 0
-xrt1 ni0 ni1 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xrt2 ni1 ni2 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xrt3 ni2 ni3 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xrt4 ni3 ni4 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xrt5 ni4 ni5 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xrt6 ni5 ni6 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xrt7 ni6 ni7 0 rppd w=1e-6 l=76.9e-6 m=1 b=0
-xrt8 ni7 0 0 rhigh w=1e-6 l=34.6e-6 m=1 b=0
-* VC forced: from 0 V to mid-window (charging), above V_H, back to mid-window (discharging)
-vwa wa 0 pwl(0 0 2u 0 4u 1 10u 1 12u 0 14u 0 16u 1)
-vwb wb 0 pwl(0 0 10u 0 12u 1 14u 1 16u 0)
-bvc VCF 0 v=v(wa)*(v(xw.VH)+v(xw.VL))/2+v(wb)*(v(xw.VH)+0.15)
-rvc VCF VC 1k
-fch VDD VC vmt 1
-fdis IDIS 0 vmt 2
-xst VDD 0 VC VS VR IDIS steer
-xw VDD 0 VC VHR VLR VS VR FO IBC IBF IBO wincomp
-.tran 5n 22u
+* wincomp_margin: timing node held just inside V_H and V_L at codes 0 and 63, saturation margins
+
+.include ../../spice/pievfc.spice
+
+.param code=0
+.param b5={floor(code/32)} b4={floor(code/16)-2*floor(code/32)} b3={floor(code/8)-2*floor(code/16)}
+.param b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
+
+vdd vdd 0 {vdd}
+vvref vref_s 0 {vref}
+rvref vref_s vref 10k
+vvin vin_s 0 {vin}
+rvin vin_s vin 10k
+vt5 t5 0 {b5*vdd}
+vt4 t4 0 {b4*vdd}
+vt3 t3 0 {b3*vdd}
+vt2 t2 0 {b2*vdd}
+vt1 t1 0 {b1*vdd}
+vt0 t0 0 {b0*vdd}
+
+* timing node: mid-window, 5 mV under V_H (charging), over V_H, 5 mV over V_L (discharging)
+vpos pos 0 pwl(0 0.5 20u 0.5 25u 1 42u 1 47u 0)
+voff off 0 pwl(0 0 20u 0 25u -5m 40u -5m 42u 30m 44u 30m 47u 5m)
+bvc vcf 0 v={v(xc.vlr)+(v(xc.vhr)-v(xc.vlr))*v(pos)+v(off)}
+rvc vcf vc 1k
+
+xc vdd 0 vin vref t5 t4 t3 t2 t1 t0 fo vc pievfc_core
+
+* devices that set a current; mpic, mp3c and mndc only hold a replica's vds and are printed apart
+.save @n.xc.xmirror.xmpi.nsg13_lv_pmos[vds] @n.xc.xmirror.xmpi.nsg13_lv_pmos[vdss]
+.save @n.xc.xmirror.xmpo.nsg13_lv_pmos[vds] @n.xc.xmirror.xmpo.nsg13_lv_pmos[vdss]
+.save @n.xc.xmirror.xmpoc.nsg13_lv_pmos[vds] @n.xc.xmirror.xmpoc.nsg13_lv_pmos[vdss]
+.save @n.xc.xmirror.xmp3.nsg13_lv_pmos[vds] @n.xc.xmirror.xmp3.nsg13_lv_pmos[vdss]
+.save @n.xc.xmirror.xmnd.nsg13_lv_nmos[vds] @n.xc.xmirror.xmnd.nsg13_lv_nmos[vdss]
+.save @n.xc.xmirror.xmns1.nsg13_lv_nmos[vds] @n.xc.xmirror.xmns1.nsg13_lv_nmos[vdss]
+.save @n.xc.xmirror.xmns2.nsg13_lv_nmos[vds] @n.xc.xmirror.xmns2.nsg13_lv_nmos[vdss]
+.save @n.xc.xsteer.xmr.nsg13_lv_nmos[vds] @n.xc.xsteer.xmr.nsg13_lv_nmos[vdss]
+.save @n.xc.xmirror.xmpic.nsg13_lv_pmos[vds] @n.xc.xmirror.xmpic.nsg13_lv_pmos[vdss]
+.save @n.xc.xmirror.xmp3c.nsg13_lv_pmos[vds] @n.xc.xmirror.xmp3c.nsg13_lv_pmos[vdss]
+.save @n.xc.xmirror.xmndc.nsg13_lv_nmos[vds] @n.xc.xmirror.xmndc.nsg13_lv_nmos[vdss]
+.save v(vc) v(xc.vhr) v(xc.vlr) v(xc.vs) v(xc.vr) v(xc.idis)
+.save v(xc.xwincomp.nu) v(xc.xwincomp.n1b) v(xc.xwincomp.tn) v(xc.xwincomp.tp) v(xc.xwincomp.nd) v(xc.xwincomp.n2c)
+
 .control
-set worst = 1
+set sat_worst = 1
+set head_worst = 1
 foreach cd 0 63
   alterparam code=$cd
   reset
-  run
-  let vsr=v(VS)-v(VR)
-  meas tran vsr_chg find vsr at=9u
-  meas tran vsr_dis find vsr at=21u
-  meas tran vh find v(xw.VH) at=9u
-  meas tran vl find v(xw.VL) at=9u
-  meas tran idis_dis find v(IDIS) at=21u
+  tran 100n 62u
+  let vsr = v(xc.vs)-v(xc.vr)
+  let vsr_chg = -1
+  meas tran vsr_chg find vsr at=39u
+  let vsr_dis = -1
+  meas tran vsr_dis find vsr at=59u
+  let vh = -1
+  meas tran vh find v(xc.vhr) at=39u
+  let vl = -1
+  meas tran vl find v(xc.vlr) at=59u
+  let idis_dis = -1
+  meas tran idis_dis find v(xc.idis) at=59u
+  let idis_chg = -1
+  meas tran idis_chg find v(xc.idis) at=39u
+  let vds = v(xc.xwincomp.nu)-v(xc.xwincomp.tn)
+  let npair_vds = -1
+  meas tran npair_vds find vds at=39u
+  let vds = v(xc.xwincomp.tp)-v(xc.xwincomp.nd)
+  let ppair_vds = -1
+  meas tran ppair_vds find vds at=59u
   echo "vs_vr_chg_code$cd = $&vsr_chg"
   echo "vs_vr_dis_code$cd = $&vsr_dis"
   echo "v_h_code$cd = $&vh"
   echo "v_l_code$cd = $&vl"
   echo "idis_dis_code$cd = $&idis_dis"
-  let margin = vl - idis_dis
-  if margin < $worst
-    set worst = "$&margin"
+  echo "idis_chg_code$cd = $&idis_chg"
+  echo "npair_vds_at_vh_code$cd = $&npair_vds"
+  echo "ppair_vds_at_vl_code$cd = $&ppair_vds"
+  let head = vl - idis_dis
+  if head < $head_worst
+    set head_worst = "$&head"
+  end
+
+  * margin = |vds| - vdss, at v_h (39 us) and at v_l (59 us); a failed measure reads -1
+  foreach d mpi mpo mpoc mp3
+    let m = abs(@n.xc.xmirror.x{$d}.nsg13_lv_pmos[vds]) - @n.xc.xmirror.x{$d}.nsg13_lv_pmos[vdss]
+    let m_top = -1
+    let m_bot = -1
+    meas tran m_top find m at=39u
+    meas tran m_bot find m at=59u
+    echo "margin_{$d}_top_code{$cd} = $&m_top"
+    echo "margin_{$d}_bot_code{$cd} = $&m_bot"
+    if m_top < $sat_worst
+      set sat_worst = "$&m_top"
+    end
+    if m_bot < $sat_worst
+      set sat_worst = "$&m_bot"
+    end
+  end
+  foreach d mnd mns1 mns2
+    let m = abs(@n.xc.xmirror.x{$d}.nsg13_lv_nmos[vds]) - @n.xc.xmirror.x{$d}.nsg13_lv_nmos[vdss]
+    let m_top = -1
+    let m_bot = -1
+    meas tran m_top find m at=39u
+    meas tran m_bot find m at=59u
+    echo "margin_{$d}_top_code{$cd} = $&m_top"
+    echo "margin_{$d}_bot_code{$cd} = $&m_bot"
+    if m_top < $sat_worst
+      set sat_worst = "$&m_top"
+    end
+    if m_bot < $sat_worst
+      set sat_worst = "$&m_bot"
+    end
+  end
+  * replica and input cascodes: printed, not judged
+  foreach d mpic mp3c
+    let m = abs(@n.xc.xmirror.x{$d}.nsg13_lv_pmos[vds]) - @n.xc.xmirror.x{$d}.nsg13_lv_pmos[vdss]
+    let m_top = -1
+    let m_bot = -1
+    meas tran m_top find m at=39u
+    meas tran m_bot find m at=59u
+    echo "margin_{$d}_top_code{$cd} = $&m_top"
+    echo "margin_{$d}_bot_code{$cd} = $&m_bot"
+  end
+  foreach d mndc
+    let m = abs(@n.xc.xmirror.x{$d}.nsg13_lv_nmos[vds]) - @n.xc.xmirror.x{$d}.nsg13_lv_nmos[vdss]
+    let m_top = -1
+    let m_bot = -1
+    meas tran m_top find m at=39u
+    meas tran m_bot find m at=59u
+    echo "margin_{$d}_top_code{$cd} = $&m_top"
+    echo "margin_{$d}_bot_code{$cd} = $&m_bot"
+  end
+
+  * the steering device works only while discharging
+  let m = abs(@n.xc.xsteer.xmr.nsg13_lv_nmos[vds]) - @n.xc.xsteer.xmr.nsg13_lv_nmos[vdss]
+  let m_bot = -1
+  meas tran m_bot find m at=59u
+  echo "margin_mr_bot_code{$cd} = $&m_bot"
+  if m_bot < $sat_worst
+    set sat_worst = "$&m_bot"
   end
 end
-echo "vl_idis_margin_v = $worst"
+echo "vl_idis_margin_v = $head_worst"
+echo "sat_margin_v = $sat_worst"
 .endc
+
 .end
