@@ -32,34 +32,34 @@ C {lab_pin.sym} 340 30 0 1 {name=l33 lab=NBS}
 C {lab_pin.sym} 300 0 0 0 {name=l34 lab=IBC}
 C {lab_pin.sym} 340 -30 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 340 0 0 1 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 160 0 0 {name=MNSB l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 160 0 0 {name=MNSB l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 130 0 1 {name=l37 lab=NBS}
 C {lab_pin.sym} 300 160 0 0 {name=l38 lab=NBS}
 C {lab_pin.sym} 340 190 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 340 160 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 320 0 0 {name=MSWT1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 320 0 0 {name=MSWT1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 290 0 1 {name=l41 lab=SW}
 C {lab_pin.sym} 300 320 0 0 {name=l42 lab=NBS}
 C {lab_pin.sym} 340 350 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 340 320 0 1 {name=l44 lab=VSS}
-T {tail 3 x 250 nA: sets t_d} 365 275 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 480 0 0 {name=MSWT2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail 3 x 250 nA: sets t_d; 2u/2u units saturated down to VR = 0.49 V (ss)} 365 275 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 480 0 0 {name=MSWT2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 450 0 1 {name=l45 lab=SW}
 C {lab_pin.sym} 300 480 0 0 {name=l46 lab=NBS}
 C {lab_pin.sym} 340 510 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 340 480 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 480 0 0 {name=MSWT3 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 480 0 0 {name=MSWT3 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 450 0 1 {name=l305 lab=SW}
 C {lab_pin.sym} 140 480 0 0 {name=l306 lab=NBS}
 C {lab_pin.sym} 180 510 0 1 {name=l307 lab=VSS}
 C {lab_pin.sym} 180 480 0 1 {name=l308 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 640 0 0 {name=MS1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 640 0 0 {name=MS1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 610 0 1 {name=l49 lab=NS1}
 C {lab_pin.sym} 300 640 0 0 {name=l50 lab=VS}
 C {lab_pin.sym} 340 670 0 1 {name=l51 lab=SW}
 C {lab_pin.sym} 340 640 0 1 {name=l52 lab=VSS}
 T {on when VS high} 365 595 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 800 0 0 {name=MS2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 800 0 0 {name=MS2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 770 0 1 {name=l53 lab=PBP}
 C {lab_pin.sym} 300 800 0 0 {name=l54 lab=VR}
 C {lab_pin.sym} 340 830 0 1 {name=l55 lab=SW}
@@ -202,12 +202,12 @@ C {lab_pin.sym} 1260 960 0 0 {name=l166 lab=IBC}
 C {lab_pin.sym} 1300 930 0 1 {name=l167 lab=VDD}
 C {lab_pin.sym} 1300 960 0 1 {name=l168 lab=VDD}
 T {cascode bias} 1325 915 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1120 0 0 {name=MNCB l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1120 0 0 {name=MNCB l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 1090 0 1 {name=l169 lab=VBC}
 C {lab_pin.sym} 1260 1120 0 0 {name=l170 lab=VBC}
 C {lab_pin.sym} 1300 1150 0 1 {name=l171 lab=VSS}
 C {lab_pin.sym} 1300 1120 0 1 {name=l172 lab=VSS}
-T {low W/L: ~Vgs+0.12} 1325 1075 0 0 0.2 0.2 {}
+T {0.15u/10u: keeps the fold mirrors 50 mV past vdss at ss} 1325 1075 0 0 0.2 0.2 {}
 T {down x4 into Y} 1560 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MNDK1 l=0.5u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l179 lab=YM}
@@ -375,7 +375,7 @@ C {lab_pin.sym} 3120 290 0 1 {name=l293 lab=Y}
 C {lab_pin.sym} 3080 320 0 0 {name=l294 lab=YB}
 C {lab_pin.sym} 3120 350 0 1 {name=l295 lab=KN}
 C {lab_pin.sym} 3120 320 0 1 {name=l296 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 480 0 0 {name=MKNS l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 480 0 0 {name=MKNS l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 450 0 1 {name=l297 lab=KN}
 C {lab_pin.sym} 3080 480 0 0 {name=l298 lab=NBS}
 C {lab_pin.sym} 3120 510 0 1 {name=l299 lab=VSS}
