@@ -8,7 +8,7 @@ vvin vin_s 0 {vin}
 
 .control
 save v(fout) v(vdd)
-tran 50n 70u
+tran 50n 55u
 wrdata fout.dat v(fout) v(vdd)
 .endc
 

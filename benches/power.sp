@@ -8,8 +8,8 @@ vvin vin_s 0 {vin}
 
 .control
 save v(fout) v(vdd) i(vdd)
-tran 50n 60u
-meas tran idd avg i(vdd) from=30u to=60u
+tran 50n 40u
+meas tran idd avg i(vdd) from=20u to=40u
 let supply = v(vdd)[length(v(vdd))-1]
 let power = -idd*supply*1e6
 echo "power_uw = $&power"

@@ -10,11 +10,11 @@ vvin vin_s 0 {vin}
 vspan span 0 {tramp}
 
 .control
-save v(fout) v(vdd) v(xdut.fbr) v(vref) v(span)
+save v(fout) v(vdd) v(xdut.xcore.fbr) v(vref) v(span)
 op
 let stop = v(span) + 80u
 tran 50n $&stop
-wrdata ramp.dat v(fout) v(vdd) v(xdut.fbr) v(vref)
+wrdata ramp.dat v(fout) v(vdd) v(xdut.xcore.fbr) v(vref)
 .endc
 
 .end

@@ -7,9 +7,9 @@ vdd vdd 0 pwl(0 0 1u {vdd})
 vvin vin_s 0 {vin}
 
 .control
-save v(fout) v(vref) v(xdut.fbr) v(vdd)
+save v(fout) v(vref) v(xdut.xcore.fbr) v(vdd)
 tran 50n 110u
-wrdata late.dat v(fout) v(vref) v(xdut.fbr) v(vdd)
+wrdata late.dat v(fout) v(vref) v(xdut.xcore.fbr) v(vdd)
 .endc
 
 .end

@@ -14,6 +14,8 @@ import vfcmeas  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TARGET = 166.667e3
+# five points, since the frequency of a trimmed part can bow over temperature (lowest near 50 C at ff)
+TEMPS = (-20.0, 0.0, 27.0, 50.0, 85.0)
 DECK = """* {title}
 .include {header}
 .include {netlist}
@@ -77,10 +79,14 @@ def main(kind):
     if kind == "trim":
         print(f"f_err_pct = {vfcmeas.error_pct(measured[best], TARGET):.4g}")
         return
-    temps = {float(os.environ["SIGNOFF_TEMP"]): measured[best]}
-    for temp in (-20.0, 85.0):
-        temps[temp] = run(best, temp)
-        print(f"f_{temp:g}C_khz = {temps[temp] / 1e3:.6g}")
+    here = float(os.environ["SIGNOFF_TEMP"])
+    if here != 27.0:
+        raise vfcmeas.MeasureError(f"the drift is trimmed at 27 C, and this run is at {here:g} C")
+    temps = {here: measured[best]}
+    for temp in TEMPS:
+        if temp not in temps:
+            temps[temp] = run(best, temp)
+        print(f"f_{temp:g}c_khz = {temps[temp] / 1e3:.6g}".replace("-", "m"))
     print(f"drift_ppm_c = {vfcmeas.box_drift_ppm(list(temps), list(temps.values()), measured[best]):.4g}")
 
 

@@ -1,5 +1,6 @@
 """Figures of the converter from simulated waveforms: frequency, duty, nonlinearity, drift, trim."""
 
+import math
 import os
 import sys
 
@@ -123,10 +124,22 @@ def box_drift_ppm(temps, freqs, reference):
 
 
 def trim_gain(code):
-    """Relative window k(code) = 0.7 + 0.6 * code / 64."""
+    """Relative window of the DAC, k(code) = (75 + code) / 107: 75 fixed unit fingers and 32 binary-weighted."""
     if not 0 <= code <= 63 or code != int(code):
         raise ValueError(code)
-    return 0.7 + 0.6 * code / 64
+    return (75 + code) / 107
+
+
+def trim_reach(gain, nominal, mismatch_pct=0.0):
+    """Margin in percent by which the trim codes 0..63 reach the nominal gain from a part whose gain at code 32 is `gain`,
+    after a mismatch of `mismatch_pct` either way: the smaller of the two ends' margins; negative when out of reach.
+
+    The gain goes as 1/k, so code 0 raises it by k(32)/k(0) and code 63 lowers it by k(32)/k(63)."""
+    if not all(map(math.isfinite, (gain, nominal, mismatch_pct))) or gain <= 0 or nominal <= 0 or mismatch_pct < 0:
+        raise MeasureError("gains must be positive and the mismatch not negative")
+    highest = gain * (1 - mismatch_pct / 100) * trim_gain(32) / trim_gain(0)
+    lowest = gain * (1 + mismatch_pct / 100) * trim_gain(32) / trim_gain(63)
+    return 100 * min(highest / nominal - 1, 1 - lowest / nominal)
 
 
 def predict_code(measured, at_code, target):
@@ -140,7 +153,8 @@ def error_pct(value, target):
     return 100 * (value - target) / target
 
 
-SETTLE = 30e-6
+SETTLE = 20e-6
+NOMINAL_GAIN = 833.333e3
 
 
 def later_than(edges, start):
@@ -233,7 +247,7 @@ def main(argv):
         print(f"duty_pct = {100 * duty(rises, falls, skip=0, least=3):.4g}")
     elif kind in ("nl", "gain"):
         time, (fout, vdd, vin) = read_columns(os.path.join(folder, "fout.dat"), 3)
-        points = frequency_per_plateau(time, vin, fout, max(vdd) / 2, skip=2, least=2, start=SETTLE)
+        points = frequency_per_plateau(time, vin, fout, max(vdd) / 2, skip=1, least=1, start=SETTLE)
         for value, freq in points:
             print(f"f_{round(value * 1e3)}mv_khz = {freq / 1e3:.6g}")
         inputs, freqs = [p[0] for p in points], [p[1] for p in points]
@@ -242,7 +256,9 @@ def main(argv):
         else:
             if len(points) != 2:
                 raise MeasureError(f"gain needs two input plateaus, found {len(points)}")
-            print(f"gain_khz_v = {(freqs[1] - freqs[0]) / (inputs[1] - inputs[0]) / 1e3:.6g}")
+            gain = (freqs[1] - freqs[0]) / (inputs[1] - inputs[0])
+            print(f"gain_khz_v = {gain / 1e3:.6g}")
+            print(f"trim_margin_pct = {trim_reach(gain, NOMINAL_GAIN):.4g}")
     else:
         raise SystemExit(f"unknown figure set {kind}")
 

@@ -85,19 +85,62 @@ def test_box_drift_rejects_no_span():
         m.box_drift_ppm([27], [100.0], 100.0)
 
 
-def test_trim_gain_ends():
+def test_trim_gain_is_the_dac_ratio():
     assert m.trim_gain(32) == pytest.approx(1.0)
-    assert m.trim_gain(0) == pytest.approx(0.7)
-    assert m.trim_gain(63) == pytest.approx(0.7 + 0.6 * 63 / 64)
-    with pytest.raises(ValueError):
-        m.trim_gain(64)
+    assert m.trim_gain(0) == pytest.approx(75 / 107)
+    # the straight line 0.7 + 0.6 code/64 gives 1.2844 here
+    assert m.trim_gain(63) == pytest.approx(138 / 107, abs=1e-6)
+    assert m.trim_gain(1) - m.trim_gain(0) == pytest.approx(1 / 107)
+    for wrong in (64, -1, 2.5):
+        with pytest.raises(ValueError):
+            m.trim_gain(wrong)
 
 
 def test_predict_code_both_directions():
+    # f goes as 1/k: 162 kHz at code 32 wants k = 0.9718, 104/107 is code 29
     assert m.predict_code(162.0, 32, 166.7) == 29
     assert m.predict_code(150.0, 32, 166.7) == 21
     assert m.predict_code(190.0, 32, 166.7) == 47
     assert m.predict_code(166.7, 10, 166.7) == 10
+    # from code 0, k(0) = 75/107: 120 kHz wants 75 * 120/166.7 - 75 = -21, so the end code 0
+    assert m.predict_code(120.0, 0, 166.7) == 0
+    assert m.predict_code(250.0, 32, 166.7) == 63
+    with pytest.raises(m.MeasureError):
+        m.predict_code(0.0, 32, 166.7)
+
+
+def test_trim_reach_known_answer():
+    # from the nominal: code 63 lowers the gain to 107/138 of it, code 0 raises it to 107/75
+    assert m.trim_reach(833.3, 833.3) == pytest.approx(100 * (1 - 107 / 138))
+    assert m.trim_reach(833.3, 833.3, 12) == pytest.approx(100 * (1 - 1.12 * 107 / 138))
+
+
+def test_trim_reach_takes_the_nearer_end_both_ways():
+    low = m.trim_reach(700.0, 833.3)
+    high = m.trim_reach(1000.0, 833.3)
+    # a low part is short of code 0's reach, a high part of code 63's
+    assert low == pytest.approx(100 * (700 * 107 / 75 / 833.3 - 1))
+    assert high == pytest.approx(100 * (1 - 1000 * 107 / 138 / 833.3))
+    assert low != pytest.approx(high)
+    assert m.trim_reach(500.0, 833.3) < 0
+    assert m.trim_reach(1200.0, 833.3) < 0
+
+
+def test_trim_reach_rejects_garbage():
+    for gain, nominal, spread in ((0.0, 833.3, 0), (-800.0, 833.3, 0), (800.0, 0.0, 0), (800.0, 833.3, -1),
+                                  (math.nan, 833.3, 0), (800.0, math.inf, 0)):
+        with pytest.raises(m.MeasureError):
+            m.trim_reach(gain, nominal, spread)
+
+
+def test_box_drift_five_points_sees_a_bow():
+    # lowest at 50 C, as at ff: the ends and 27 C alone see a third of the spread
+    temps, freqs = [-20, 0, 27, 50, 85], [100.05, 100.02, 100.0, 99.9, 100.03]
+    expected = 1e6 * 0.15 / (100 * 105)
+    assert m.box_drift_ppm(temps, freqs, 100.0) == pytest.approx(expected)
+    assert m.box_drift_ppm(temps[::-1], freqs[::-1], 100.0) == pytest.approx(expected)
+    ends = [0, 2, 4]
+    assert m.box_drift_ppm([temps[i] for i in ends], [freqs[i] for i in ends], 100.0) < expected / 2
 
 
 def test_plateaus_skip_the_ramp():
@@ -163,6 +206,40 @@ def test_nl_command_on_stepped_input(tmp_path):
     inputs = [0.1, 0.2, 0.4]
     freqs = [833.3 * x * (1 - 0.02 * x / 0.4) for x in inputs]
     assert float(figures["nl_pct_fs"]) == pytest.approx(m.nonlinearity_pct_fs(inputs, freqs), rel=0.05)
+
+
+def two_levels(levels, offset=5e3, dt=2e-8):
+    """(time, fout, vin) for input levels held for the given durations, at 833.3 kHz/V plus an offset."""
+    time, fout, vin = [], [], []
+    t, phase = 0.0, 0.0
+    for level, duration in levels:
+        stop = t + duration
+        while t < stop:
+            phase += dt * (833.3e3 * level + offset)
+            time.append(t)
+            fout.append(1.2 if phase % 1 < 0.5 else 0.0)
+            vin.append(level)
+            t += dt
+    return time, fout, vin
+
+
+def test_gain_command_known_answer(tmp_path):
+    time, fout, vin = two_levels([(0.3, 40e-6), (0.1, 50e-6)])
+    write_pairs(tmp_path / "fout.dat", time, fout, [1.2] * len(time), vin)
+    done = subprocess.run([sys.executable, SCRIPT, "gain", str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert float(figures["gain_khz_v"]) == pytest.approx(833.3, rel=2e-3)
+    assert float(figures["f_100mv_khz"]) == pytest.approx(88.33, rel=2e-3)
+    assert float(figures["trim_margin_pct"]) == pytest.approx(100 * (1 - 833.3 / 833.333 * 107 / 138), abs=0.3)
+
+
+def test_gain_command_fails_on_three_levels(tmp_path):
+    time, fout, vin = two_levels([(0.3, 40e-6), (0.1, 50e-6), (0.2, 40e-6)])
+    write_pairs(tmp_path / "fout.dat", time, fout, [1.2] * len(time), vin)
+    done = subprocess.run([sys.executable, SCRIPT, "gain", str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "gain_khz_v" not in done.stdout
 
 
 def ramp_run(freq, feedback, tramp=1e-6, delay=5e-6, stop=80e-6, dt=2e-8, vdd=1.2, slow_start=0.0):

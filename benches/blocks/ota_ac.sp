@@ -1,57 +1,50 @@
-ota_ac: open-loop gain, UGF and output range of the OTA (INP 0.2 V)
+* ota_ac: gain of both otas in their loops in the whole converter, at 25, 200 and 400 mV input
+* each ota's own gain is out/(inp - inn) with inn = fb; its load is the real follower and compensation
+
+.include ../fixture.inc
+.param vin=0.2
+
 vdd vdd 0 {vdd}
-ibv ib 0 250n
-vinp inp 0 dc 0.2 ac 1
-* dc feedback from out to inn: ideal buffer, level shift, large l; inn ac-grounded
-ebuf outb 0 out 0 1
-vsh outb fbk 0.4
-lbig fbk inn 1e6
-cbig inn 0 1
-xota vdd 0 inp inn out ib ota
-* load: compensation cap and follower gate as in vtoi
-cl out 0 1.5p
-* open-loop copy for the output range
-vinp2 inp2 0 0.2
-vinn2 inn2 0 0.2
-xota2 vdd 0 inp2 inn2 out2 ib2 ota
-ibv2 ib2 0 250n
+vvin vin_s 0 dc {vin} ac 1
+
+* the timing node held mid-window, so the comparator has one operating point
+vhold xdut.xcore.vc 0 0.5
+
 .control
-set noaskquit
-foreach sh 0.05 0.40 0.70
-  alter vsh dc = $sh
-  let tag = ($sh + 0.2)*1000
+save v(vin) v(xdut.xcore.fbv) v(xdut.xcore.gv) v(vref) v(xdut.xcore.fbr) v(xdut.xcore.gr)
+foreach level 0.025 0.2 0.4
+  alter vvin dc = $level
+  let mv = $level*1000
   op
-  let vo = v(out)*1000
-  set vout = "$&vo"
+  let q = v(xdut.xcore.gv)*1000
+  echo "out_mv_$&mv = $&q"
   ac dec 20 0.1 100meg
-  let a = db(v(out))
+  let a = db(v(xdut.xcore.gv)/(v(vin) - v(xdut.xcore.fbv)))
   let q = a[0]
+  echo "a0_db_$&mv = $&q"
+  let ugf = -1
   meas ac ugf when a=0 fall=1
-  if q > 0
-    echo "out_mv_$&tag = $vout"
-    echo "a0_db_$&tag = $&q"
-  end
   if ugf > 0
     let u = ugf/1e3
-    echo "ugf_khz_$&tag = $&u"
+    echo "ugf_khz_$&mv = $&u"
   end
   destroy all
 end
-dc vinp2 0.19 0.21 0.00001
-let g = deriv(v(out2))
-let gdb = db(abs(g)+1e-9)
-meas dc out_min min v(out2)
-meas dc out_max max v(out2)
-meas dc out_lo_40db find v(out2) when gdb=40 cross=1
-meas dc out_hi_40db find v(out2) when gdb=40 cross=last
-echo "out_min = $&out_min"
-echo "out_max = $&out_max"
-if out_hi_40db > out_lo_40db
-  echo "out_lo_40db = $&out_lo_40db"
-  echo "out_hi_40db = $&out_hi_40db"
-end
 op
-let q = -i(vdd)*1e6/2
-echo "supply_ua_each = $&q"
+let q = v(xdut.xcore.gr)*1000
+echo "ref_out_mv = $&q"
+alter @vvin[acmag] = 0
+alter @vvref[acmag] = 1
+ac dec 20 0.1 100meg
+let a = db(v(xdut.xcore.gr)/(v(vref) - v(xdut.xcore.fbr)))
+let q = a[0]
+echo "ref_a0_db = $&q"
+let ugf = -1
+meas ac ugf when a=0 fall=1
+if ugf > 0
+  let u = ugf/1e3
+  echo "ref_ugf_khz = $&u"
+end
 .endc
+
 .end

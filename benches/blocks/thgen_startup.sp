@@ -1,44 +1,47 @@
-thgen start-up: supply ramps of 1 us and 100 us from 0 v, and vref arriving after vdd
-* three independent copies, code 32, real reference ota, bias pins into pmos diodes
-* start-up branches: g injector (msu3), pd pull-down (msu6)
-.subckt sut VDD VREFS IREFX ISUX
-rr VREFS VREF_i 10k
-xota VDD 0 VREF_i FB G IBR ota
-xth VDD 0 G FB VHR VLR VDD 0 0 0 0 0 IBV IBR IBC IBF IBO VBP VBN thgen
-xlv IBV IBV VDD VDD sg13_lv_pmos w=4u l=8u ng=1
-xlc IBC IBC VDD VDD sg13_lv_pmos w=4u l=8u ng=1
-xlf IBF IBF VDD VDD sg13_lv_pmos w=4u l=8u ng=1
-xlo IBO IBO VDD VDD sg13_lv_pmos w=4u l=8u ng=1
-.ends
-vd1 VD1 0 pwl(0 0 1u {vdd})
-vd2 VD2 0 pwl(0 0 100u {vdd})
-vd3 VD3 0 pwl(0 0 1u {vdd})
-vr VREFS 0 {vref}
-* vref arrives 40 us after vdd (1 us edge)
-vr3 VREF3 0 pwl(0 0 40u 0 41u {vref})
-x1 VD1 VREFS I1 S1 sut
-x2 VD2 VREFS I2 S2 sut
-x3 VD3 VREF3 I3 S3 sut
+* thgen_startup: reference start-up in three whole converters: supply ramps of 1 us and 100 us, and vref 40 us late
+* code 32; start-up branches: g injector (msu3), pd pull-down (msu6)
+
+.include ../pins.inc
+.param vin=0.2
+
+vdd vdd 0 pwl(0 0 1u {vdd})
+vvin vin_s 0 {vin}
+vt5 t5 0 pwl(0 0 1u {vdd})
+vt0 t0 0 0
+vt4 t4 0 0
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+
+vd2 vd2 0 pwl(0 0 100u {vdd})
+x2 vd2 0 vin vref vd2 0 0 0 0 0 fout2 pievfc
+
+* vref arrives 40 us after vdd (1 us edge), through 10 kOhm as at the pins
+vd3 vd3 0 pwl(0 0 1u {vdd})
+vr3 vref3_s 0 pwl(0 0 40u 0 41u {vref})
+rr3 vref3_s vref3 10k
+cr3 vref3 0 1p
+x3 vd3 0 vin vref3 vd3 0 0 0 0 0 fout3 pievfc
 
 .control
-save v(vd1) v(vd2) v(vd3) v(vref3) v(x1.vhr) v(x2.vhr) v(x3.vhr) @n.x1.xth.xmf.nsg13_lv_nmos[ids] @n.x2.xth.xmf.nsg13_lv_nmos[ids] @n.x3.xth.xmf.nsg13_lv_nmos[ids] @n.x1.xth.xmsu3.nsg13_lv_nmos[ids] @n.x2.xth.xmsu3.nsg13_lv_nmos[ids] @n.x3.xth.xmsu3.nsg13_lv_nmos[ids] @n.x1.xth.xmsu6.nsg13_lv_pmos[ids] @n.x2.xth.xmsu6.nsg13_lv_pmos[ids] @n.x3.xth.xmsu6.nsg13_lv_pmos[ids]
-tran 20n 180u
-let i1 = @n.x1.xth.xmf.nsg13_lv_nmos[ids]
-let i2 = @n.x2.xth.xmf.nsg13_lv_nmos[ids]
-let i3 = @n.x3.xth.xmf.nsg13_lv_nmos[ids]
-let s1 = @n.x1.xth.xmsu3.nsg13_lv_nmos[ids]
-let s2 = @n.x2.xth.xmsu3.nsg13_lv_nmos[ids]
-let s3 = @n.x3.xth.xmsu3.nsg13_lv_nmos[ids]
+save v(vdd) v(vd2) v(vd3) v(vref3) v(xdut.xcore.vhr) v(x2.xcore.vhr) @n.xdut.xcore.xthgen.xmf.nsg13_lv_nmos[ids] @n.x2.xcore.xthgen.xmf.nsg13_lv_nmos[ids] @n.x3.xcore.xthgen.xmf.nsg13_lv_nmos[ids] @n.xdut.xcore.xthgen.xmsu3.nsg13_lv_nmos[ids] @n.x2.xcore.xthgen.xmsu3.nsg13_lv_nmos[ids] @n.x3.xcore.xthgen.xmsu3.nsg13_lv_nmos[ids] @n.xdut.xcore.xthgen.xmsu6.nsg13_lv_pmos[ids] @n.x2.xcore.xthgen.xmsu6.nsg13_lv_pmos[ids] @n.x3.xcore.xthgen.xmsu6.nsg13_lv_pmos[ids]
+tran 50n 180u
+let i1 = @n.xdut.xcore.xthgen.xmf.nsg13_lv_nmos[ids]
+let i2 = @n.x2.xcore.xthgen.xmf.nsg13_lv_nmos[ids]
+let i3 = @n.x3.xcore.xthgen.xmf.nsg13_lv_nmos[ids]
+let s1 = @n.xdut.xcore.xthgen.xmsu3.nsg13_lv_nmos[ids]
+let s2 = @n.x2.xcore.xthgen.xmsu3.nsg13_lv_nmos[ids]
+let s3 = @n.x3.xcore.xthgen.xmsu3.nsg13_lv_nmos[ids]
 meas tran f1 find i1 at=180u
 meas tran f2 find i2 at=180u
 meas tran f3 find i3 at=180u
 let e1 = abs(i1/f1 - 1)
 let e2 = abs(i2/f2 - 1)
 let e3 = abs(i3/f3 - 1)
-meas tran h1 find v(x1.vhr) at=180u
-meas tran h2 find v(x2.vhr) at=180u
-let eh1 = abs(v(x1.vhr)/h1 - 1)
-let eh2 = abs(v(x2.vhr)/h2 - 1)
+meas tran h1 find v(xdut.xcore.vhr) at=180u
+meas tran h2 find v(x2.xcore.vhr) at=180u
+let eh1 = abs(v(xdut.xcore.vhr)/h1 - 1)
+let eh2 = abs(v(x2.xcore.vhr)/h2 - 1)
 let m_h1 = -1
 let m_h2 = -1
 meas tran m_h1 when eh1=0.01 cross=last
@@ -49,7 +52,7 @@ let m_s1 = -1
 let m_s2 = -1
 let m_s3 = -1
 let m_v3 = -1
-meas tran m_c1 when v(vd1)=1.08 cross=1
+meas tran m_c1 when v(vdd)=1.08 cross=1
 meas tran m_c2 when v(vd2)=1.08 cross=1
 meas tran m_v3 when v(vref3)=0.396 cross=1
 meas tran m_s1 when e1=0.01 cross=last
@@ -60,9 +63,9 @@ meas tran m_su1max max s1
 meas tran m_su1end find s1 at=180u
 meas tran m_su2end find s2 at=180u
 meas tran m_su3end find s3 at=180u
-let p1 = @n.x1.xth.xmsu6.nsg13_lv_pmos[ids]
-let p2 = @n.x2.xth.xmsu6.nsg13_lv_pmos[ids]
-let p3 = @n.x3.xth.xmsu6.nsg13_lv_pmos[ids]
+let p1 = @n.xdut.xcore.xthgen.xmsu6.nsg13_lv_pmos[ids]
+let p2 = @n.x2.xcore.xthgen.xmsu6.nsg13_lv_pmos[ids]
+let p3 = @n.x3.xcore.xthgen.xmsu6.nsg13_lv_pmos[ids]
 meas tran m_pd1end find p1 at=180u
 meas tran m_pd2end find p2 at=180u
 meas tran m_pd3end find p3 at=180u
@@ -77,8 +80,7 @@ end
 if m_s2 > 0
   if m_c2 > 0
     let ref_100us_us = max(m_s2 - m_c2, 0)*1e6
-    let ref_100us_raw_us = (m_s2 - m_c2)*1e6
-    print ref_100us_us ref_100us_raw_us
+    print ref_100us_us
   end
 end
 if m_s3 > 40u
@@ -110,4 +112,5 @@ let supd_end_vref_late_pa = m_pd3end*1e12
 print i_ref_novref_na su_peak_ua su_end_1us_pa su_end_100us_pa su_end_vref_late_pa
 print supd_end_1us_pa supd_end_100us_pa supd_end_vref_late_pa
 .endc
+
 .end

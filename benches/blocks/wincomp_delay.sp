@@ -1,79 +1,76 @@
-* wincomp_delay: steer + wincomp oscillating at the corner's 400 mV slope
-.param vin=0.4 code=32
-.param kcode={0.7+0.6*code/64}
-vdd VDD 0 {vdd}
-* i_ref = vref/R19 in an 8-unit rppd string; biases are its halves, as thgen makes them
-vref nref 0 {vref}
-vmr nref nr0 0
-xr19a nr0 nr1 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xr19b nr1 nr2 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xr19c nr2 nr3 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xr19d nr3 nr4 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xr19e nr4 nr5 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xr19f nr5 nr6 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xr19g nr6 nr7 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xr19h nr7 0 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-fbc IBC 0 vmr 0.5
-fbf IBF 0 vmr 0.5
-fbo IBO 0 vmr 0.5
-* window string: I_TH = k*I_REF into R_OFF (1 unit) + R_TH (6 units)
-fth 0 VHR vmr {kcode}
-xt1 VHR t1 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xt2 t1 t2 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xt3 t2 t3 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xt4 t3 t4 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xt5 t4 t5 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xt6 t5 VLR 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xt7 VLR 0 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-* I_T = vin/R_T, R_T = 620k rppd + 47k rhigh as planned
-vin nin 0 {vin}
-vmt nin ni0 0
-xrt1 ni0 ni1 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xrt2 ni1 ni2 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xrt3 ni2 ni3 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xrt4 ni3 ni4 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xrt5 ni4 ni5 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xrt6 ni5 ni6 0 rppd w=1e-6 l=384.3e-6 m=1 b=0
-xrt7 ni6 ni7 0 rppd w=1e-6 l=76.9e-6 m=1 b=0
-xrt8 ni7 0 0 rhigh w=1e-6 l=34.6e-6 m=1 b=0
-fch VDD VC vmt 1
-fdis IDIS 0 vmt 2
-xst VDD 0 VC VS VR IDIS steer
-xw VDD 0 VC VHR VLR VS VR FO IBC IBF IBO wincomp
-.ic v(VC)=0
-.tran 0.5n 22u
+* wincomp_delay: decision delays in the whole converter at 400 mV, codes 32, 0 and 63 in one run
+* v_h and v_l are the threshold nets vhr and vlr at the comparator inputs
+
+.include ../pins.inc
+.param vin=0.4
+
+vdd vdd 0 pwl(0 0 1u {vdd})
+vvin vin_s 0 {vin}
+
+* code 32 to 24 us, code 0 to 36 us, code 63 after
+vt5 t5 0 pwl(0 {vdd} 24u {vdd} 24.01u 0 36u 0 36.01u {vdd})
+vt4 t4 0 pwl(0 0 36u 0 36.01u {vdd})
+vt3 t3 0 pwl(0 0 36u 0 36.01u {vdd})
+vt2 t2 0 pwl(0 0 36u 0 36.01u {vdd})
+vt1 t1 0 pwl(0 0 36u 0 36.01u {vdd})
+vt0 t0 0 pwl(0 0 36u 0 36.01u {vdd})
+
 .control
-run
-let vsr=v(VS)-v(VR)
-let dh=v(VC)-v(xw.VH)
-let dl=v(VC)-v(xw.VL)
-let tch=-1
-let tsh=-1
-let tcl=-1
-let tsl=-1
-meas tran tch when dh=0 rise=1 td=12u
-if tch > 0
-  meas tran tsh when vsr=0 fall=1 td=$&tch
+save v(xdut.xcore.vc) v(xdut.xcore.vs) v(xdut.xcore.vr) v(xdut.xcore.vhr) v(xdut.xcore.vlr)
+tran 50n 50u
+let vsr = v(xdut.xcore.vs) - v(xdut.xcore.vr)
+let dh = v(xdut.xcore.vc) - v(xdut.xcore.vhr)
+let dl = v(xdut.xcore.vc) - v(xdut.xcore.vlr)
+set worst = -1
+set worstcode = -1
+* each code: the first whole decision pair from 6 us after the code is set
+foreach code 32 0 63
+  if $code = 32
+    set from = 16u
+  end
+  if $code = 0
+    set from = 30u
+  end
+  if $code = 63
+    set from = 42u
+  end
+  let tch = -1
+  let tsh = -1
+  let tcl = -1
+  let tsl = -1
+  meas tran tch when dh=0 rise=1 td=$from
+  if tch > 0
+    meas tran tsh when vsr=0 fall=1 td=$&tch
+  end
+  if tsh > 0
+    meas tran tcl when dl=0 fall=1 td=$&tsh
+  end
+  if tcl > 0
+    meas tran tsl when vsr=0 rise=1 td=$&tcl
+  end
+  if tsl > 0
+    let up = (tsh - tch)*1e9
+    let dn = (tsl - tcl)*1e9
+    echo "delay_up_ns_$code = $&up"
+    echo "delay_dn_ns_$code = $&dn"
+    if $code = 32
+      let mean = (up + dn)/2
+      echo "delay_ns = $&mean"
+    end
+    let most = max(up, dn)
+    if most > $worst
+      set worst = "$&most"
+      set worstcode = $code
+      set worstup = "$&up"
+      set worstdn = "$&dn"
+    end
+  end
 end
-if tsh > 0
-  meas tran tcl when dl=0 fall=1 td=$&tsh
-end
-if tcl > 0
-  meas tran tsl when vsr=0 rise=1 td=$&tcl
-end
-if tsl > 0
-  let dup=(tsh-tch)*1e9
-  let ddn=(tsl-tcl)*1e9
-  let dmean=(dup+ddn)/2
-  meas tran vshi find vsr at=$&tch
-  meas tran vslo find vsr at=$&tcl
-  let itn=-i(vmt)[0]*1e9
-  echo "delay_up_ns = $&dup"
-  echo "delay_dn_ns = $&ddn"
-  echo "delay_ns = $&dmean"
-  echo "vs_swing_hi = $&vshi"
-  echo "vs_swing_lo = $&vslo"
-  echo "i_t_na = $&itn"
+if $worstcode >= 0
+  echo "worst_code = $worstcode"
+  echo "delay_up_worst_ns = $worstup"
+  echo "delay_dn_worst_ns = $worstdn"
 end
 .endc
+
 .end

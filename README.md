@@ -60,11 +60,11 @@ The figure below is made by scripts/plot_transfer.py from the nl runs of that si
 frequency against input at code 32, and its deviation from the least-squares line, whose bow is
 the comparator delay's 4 t_d f term.
 
-![transfer](docs/transfer.png)
+![transfer](doc/transfer.png)
 
 The open items are listed in signoff/pending; the review of the plan and its runs is in
-docs/review.md and doc/design_review.rst, and design failures with their fixes in
-docs/failures.md.
+doc/review_notes.md and doc/design_review.rst, and design failures with their fixes in
+doc/failures.md.
 
 ## Blocks
 

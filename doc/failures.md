@@ -137,3 +137,46 @@ passed. It now uses the supply's settled value.
 edges of each input plateau, so the first plateau still held periods from the start-up (up to 3%
 long at ff), which biased the 400 mV point and gave 0.55% FS at ff. Edges before 30 us are now
 dropped as in conv, and the first plateaus are 10 us longer; nl at ff is 0.51% FS.
+
+## The window did not fit between the discharge floor and the charge ceiling
+
+With V_L taken from PMOS threshold followers, V_L moved from 0.31 V (ff, 85 C) to 0.50 V (ss, -20 C).
+At ff the steering device MR had 0.10 V of V_DS at 400 mV, and only 7 mV at 25 mV (wincomp_margin
+at 25 mV, schematic), because IDIS = VR - VGS(MR) rises by about 0.1 V as I_T falls 16:1. At ss the
+charge cascode MPOC had 77 mV at V_H = 0.88 V. Both ends missed at once because the follower VGS
+moved the whole window the wrong way over the corners.
+
+Fix: the DAC steers its off fingers into V_L, so R_OFF (7 units) always carries 138/107 I_REF and
+V_L is 0.45 V at every corner and code, a resistor ratio times VREF. The followers are removed. R_TH
+is 4 units (0.2 V at code 32) and C_T rises to 4.29 pF so that the top of the window at code 63
+(0.71 V) leaves room for the charge mirror at 1.08 V. The sinks are 8u/8u and VR was lowered, so the
+sinks sit at IDIS = 0.19 V and MR keeps 0.17 V at 25 mV, ff. Runs: wincomp_margin at tt, ss and ff,
+25 and 400 mV (schematic): discharge headroom 0.166 V worst (ff, 25 mV).
+
+A VBP that tracked I_T (a diode fed I_T/4 from the sink gate) was tried for the charge mirror and
+dropped: the narrow diode left weak inversion at the top of the range, so MPO lost margin at 25 mV
+instead of gaining it.
+
+## Saturation margins still short at ff (first attempt)
+
+The new saturation_margin row (|VDS| - vdss >= 50 mV for every device that sets a timing current)
+misses at ff: the reference sink MND has 8 mV at 25 mV and the sinks 49 mV at 400 mV (wincomp_margin,
+schematic). MND's V_DS is set by the replica cascode MNDC, whose drain ND is only one follower VGS
+above the sink gate; at 25 mV and 85 C that is too little and MNDC goes linear. A longer follower
+(0.3u/30u) raised ND at the low end but drives MP3C linear at ss, 400 mV. The row stays in
+signoff/pending.
+
+## V-to-I loop gain at 25 mV, ff (three attempts)
+
+The follower gate sits at 0.18 V at ff, 25 mV, where the ota's cascoded NMOS output branch can not
+keep both devices saturated, and the dc loop gain is 28.3 dB (vtoi_dc, schematic), against 47.6 dB
+at tt and 52.1 dB at ss. No follower geometry gives a higher gate at that point: 2u/40u already has
+the largest VGS of the sizes tried (0.18 V against 0.11 to 0.15 V for shorter or narrower devices).
+1. Output cascodes removed: the output reaches 0.15 V, but the VDS mismatch between the two mirror
+   halves gave -12.7 mV of offset and 23.2 dB at ff.
+2. The same with 24u-long mirror devices: 25.2 dB, -9.5 mV.
+3. Self-cascoded output branch (cascode gates on the mirror gates, no cascode bias): 29.2 dB at ff,
+   44.7 dB at ss.
+The cascoded ota is kept. The row vtoi_loop_gain stays in signoff/pending with 28.3 dB. The loop's
+own error at 25 mV is -1.35 mV there, nearly a straight line in VIN (it bows I_T by 0.07% FS), so it
+mostly moves gain and offset, which the trim takes out.
