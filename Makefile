@@ -38,7 +38,7 @@ sweep trim:
 	@exit 1
 
 core-lvs:
-	@echo "make core-lvs: the wincomp layout (layout/wincomp.py) is not built yet" >&2
+	@echo "make core-lvs: the wincomp layout (layout/wincomp.py) does not match the schematic yet" >&2
 	@exit 1
 
 clean:

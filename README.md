@@ -12,7 +12,7 @@ bias between the stages with the same limited-swing signal (VS around VR) that s
 capacitor swings exactly between V_L and V_H. The window is a reference current (VREF/R19) in R_TH,
 scaled by the trim DAC, so
 
-    f = VIN R19 / (2 R_T C_T VREF R_TH k(code)),   k(code) = 0.7 + 0.6 code/64
+    f = VIN R19 / (2 R_T C_T VREF R_TH k(code)),   k(code) = (75 + code)/107
 
 less a term 4 t_d f from the comparator's decision delay t_d (about 30 ns).
 
@@ -63,28 +63,32 @@ the comparator delay's 4 t_d f term.
 ![transfer](doc/transfer.png)
 
 The open items are listed in signoff/pending; the review of the plan and its runs is in
-doc/review_notes.md and doc/design_review.rst, and design failures with their fixes in
+doc/design_review.rst, and design failures with their fixes in
 doc/failures.md.
 
 ## Blocks
 
 Leaf cells are xschem schematics in xschem/ holding kit devices only. spice/pievfc.spice is the
-hand-written level above them. Nets between blocks carry 2 fF of estimated wire load and inner
-nets 1 fF, with the kit's cparasitic element.
+hand-written level above them; its pievfc_core holds everything but the output buffer and has the
+timing node VC as a port, so block benches can hold it. Nets between blocks carry 2 fF of estimated
+wire load and inner nets 1 fF, with the kit's cparasitic element, except inside wincomp, whose
+layout supplies the real loads.
 
 | cell | ports | contents |
 |---|---|---|
 | ota | VDD VSS INP INN OUT IB | PMOS-input single-stage OTA, input range to 0 V; NMOS pull-down cascoded at about 4 Vt, long simple PMOS pull-up for a high output swing; IB is a 250 nA bias drawn out of the pin |
 | vtoi | VDD VSS G FB ID | NMOS follower 2u/40u onto R_T (6 rppd segments with 7% rhigh, 667 kOhm), 1.35 pF compensation on G |
-| mirror | VDD VSS IIN ICH IDIS VBP VBN | low-voltage cascoded PMOS mirror (IIN, ICH, and an I_T copy), NMOS reference replicating the steering device, two long NMOS unit sinks of I_T each at IDIS |
-| steer | VDD VSS VC VS VR IDIS | NMOS steering pair and the cap_cmim timing capacitor |
-| wincomp | VDD VSS VC VHR VLR VS VR FO IBC IBF IBO | PMOS threshold followers, NMOS stage at V_H, PMOS stage at V_L, NMOS bias switch, decision node with a weak keeper and inverters, VS switched between taps of a static rppd ladder around VR, rail-to-rail FO (high while charging) |
-| thgen | VDD VSS G FB VHR VLR TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IBV IBR IBC IBF IBO VBP VBN | follower onto R19 (800 kOhm), PMOS mirror, 6-bit current DAC (107 unit fingers, 75 fixed), R_OFF and R_TH string, five 250 nA bias sinks, VBP and VBN, level-sensing start-up |
+| mirror | VDD VSS IIN ICH IDIS VBP VBN | low-voltage cascoded PMOS mirror 48u/12u with 32u/4u cascodes (IIN, ICH, and an I_T copy), NMOS reference replicating the steering device, two 8u/8u unit sinks of I_T each at IDIS |
+| steer | VDD VSS VC VS VR IDIS | NMOS steering pair 4u/1u and the 4.29 pF cap_cmim timing capacitor |
+| wincomp | VDD VSS VC VHR VLR VS VR FO IBC IBO | NMOS stage at V_H (gate on VHR), PMOS stage at V_L (gate on VLR), NMOS bias switch, decision node with a weak keeper and inverters, VS switched between taps of a static rppd ladder around VR, rail-to-rail FO (high while charging) |
+| thgen | VDD VSS G FB VHR VLR TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IBV IBR IBC IBO VBP | follower onto R19 (800 kOhm), PMOS mirror, 6-bit current-steering DAC (107 unit fingers, 75 fixed; off fingers go to VLR), R_TH (4 units) over R_OFF (7 units, carrying all 138 fingers, so V_L = 0.45 V at every code), four 250 nA bias sinks, VBP, level-sensing start-up |
 | pievfc | VDD VSS VIN VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FOUT | the macro (spice/pievfc.spice) |
 
-Two ports differ from the plan. TRIM[5:0] is written as six ports TRIM5 (MSB) to TRIM0. The
-mirror's VBN pin is driven by VR, not by thgen's VBN, because its sink reference is a replica of the
-steering device at the steering pair's gate voltage; thgen's VBN output is left unloaded.
+Ports differ from the plan in three places. TRIM[5:0] is written as six ports TRIM5 (MSB) to
+TRIM0. The mirror's VBN pin is driven by VR, because its sink reference is a replica of the
+steering device at the steering pair's gate voltage, so thgen has no VBN output. wincomp has no IBF
+pin and no threshold followers: the window is taken straight from the R_TH string, whose bottom is
+held at a fixed 0.45 V by the DAC's complementary current.
 
 The schematics were first typed out from device lists by short scratch scripts, which are not
 kept; they are edited as xschem sources.
@@ -96,8 +100,12 @@ On a fresh machine:
     make sim       # whole converter at CORNER=tt, VIN=0.2: frequency, duty and supply power
     make test      # own measurement tests, then the sign-off run
 
-`make sim CORNER=ss VIN=0.3` picks another corner and input. `make sweep`, `make trim` and
-`make core-lvs` stop with a message until the model and the wincomp layout exist.
+`make sim CORNER=ss VIN=0.3` picks another corner and input. `make sweep` and `make trim` stop
+with a message until the model exists. layout/wincomp.py draws the core with the kit's PCells
+(KLayout) and layout/plot.py renders doc/wincomp_layout.png; the layout does not yet match the
+final schematic, so signoff/wincomp.toml is not run in CI and `make core-lvs` still stops.
+scripts/layout_rules.py measures LU.b and the wide-metal spacing on a GDS; its tests run in
+`make unit`.
 
 The project needs the machine's `signoff` command, which runs every bench of
 signoff/pievfc.toml at the three corners and judges each figure against the locked limits. Only a
