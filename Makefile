@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
 
-.PHONY: netlist sim signoff test unit sweep trim core-lvs clean
+.PHONY: netlist layout sim signoff test unit sweep trim core-lvs clean
 
 netlist: $(NETLISTS)
 
@@ -26,9 +26,16 @@ sim: netlist
 unit:
 	python3 -m pytest -q tests
 
-signoff: netlist
+layout: build/layout/wincomp.gds
+
+build/layout/wincomp.gds: layout/wincomp.py
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/wincomp.py
+
+signoff: netlist layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/wincomp.toml
 	signoff run $(CONFIG)
 
 test: unit signoff
@@ -37,9 +44,8 @@ sweep trim:
 	@echo "make $@: the real-number model (model/pievfc_model.sv) is not built yet" >&2
 	@exit 1
 
-core-lvs:
-	@echo "make core-lvs: the wincomp layout (layout/wincomp.py) does not match the schematic yet" >&2
-	@exit 1
+core-lvs: netlist layout
+	signoff run signoff/wincomp.toml --only drc,lvs
 
 clean:
 	rm -rf build

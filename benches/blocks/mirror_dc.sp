@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 vvin vin_s 0 {vin}
 
 * the timing node held, so the comparator holds one state
-vhold xdut.xcore.vc 0 0.4
+vhold xdut.vc 0 0.4
 
 .control
 set noaskquit

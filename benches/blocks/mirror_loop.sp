@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 vvin vin_s 0 {vin}
 
 * the timing node held mid-window, so the comparator holds one state
-vhold xdut.xcore.vc 0 0.5
+vhold xdut.vc 0 0.5
 iinj 0 xdut.xcore.xmirror.nd dc 0 ac 1
 
 .control

@@ -8,11 +8,11 @@ vdd vdd 0 {vdd}
 vvin vin_s 0 {vin}
 
 * the timing node held mid-window, so the comparator has one operating point
-vhold xdut.xcore.vc 0 0.5
+vhold xdut.vc 0 0.5
 
 * compliance copy at code 32: ibv held at 0.6, 0.15 and vdd - 0.3 V (vsel 0 1 2)
 xcopy vdd 0 vin vref vdd 0 0 0 0 0 fcopy pievfc
-vhold2 xcopy.xcore.vc 0 0.5
+vhold2 xcopy.vc 0 0.5
 vlo xcopy.xcore.ibv 0 {vsel==2 ? vdd-0.3 : (vsel==1 ? 0.15 : 0.6)}
 
 .control

@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 vvin vin_s 0 {vin}
 
 * the timing node held mid-window, so the comparator has one operating point
-vhold xdut.xcore.vc 0 0.5
+vhold xdut.vc 0 0.5
 
 .control
 save v(vref) v(xdut.xcore.fbr) v(xdut.xcore.gr)

@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 vvin vin_s 0 dc {vin} ac 1
 
 * the timing node held mid-window, so the comparator has one operating point
-vhold xdut.xcore.vc 0 0.5
+vhold xdut.vc 0 0.5
 
 .control
 save v(vin) v(xdut.xcore.fbv)

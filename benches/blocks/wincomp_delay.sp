@@ -16,11 +16,11 @@ vt1 t1 0 pwl(0 0 36u 0 36.01u {vdd})
 vt0 t0 0 pwl(0 0 36u 0 36.01u {vdd})
 
 .control
-save v(xdut.xcore.vc) v(xdut.xcore.vs) v(xdut.xcore.vr) v(xdut.xcore.vhr) v(xdut.xcore.vlr)
+save v(xdut.vc) v(xdut.xcore.vs) v(xdut.xcore.vr) v(xdut.xcore.vhr) v(xdut.xcore.vlr)
 tran 50n 50u
 let vsr = v(xdut.xcore.vs) - v(xdut.xcore.vr)
-let dh = v(xdut.xcore.vc) - v(xdut.xcore.vhr)
-let dl = v(xdut.xcore.vc) - v(xdut.xcore.vlr)
+let dh = v(xdut.vc) - v(xdut.xcore.vhr)
+let dl = v(xdut.vc) - v(xdut.xcore.vlr)
 set worst = -1
 set worstcode = -1
 * each code: the first whole decision pair from 6 us after the code is set
