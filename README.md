@@ -32,35 +32,47 @@ less a term 4 t_d f from the comparator's decision delay t_d (about 30 ns).
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet), from the sign-off run that
-`make test` starts (`signoff run signoff/pievfc.toml`), at the corners tt (1.2 V, 27 C), ss
-(1.08 V, -20 C, slow resistors and capacitors) and ff (1.32 V, 85 C, fast resistors and
-capacitors). Trim and drift find the code from the DAC equation and confirm it on transistors;
-the real-number model is not built yet.
+The figures below come from one clean-clone `.ci/run` on this machine (8 cores), that is from
+`signoff run signoff/pievfc.toml` at tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow resistors and
+capacitors) and ff (1.32 V, 85 C, fast resistors and capacitors). Every whole-converter figure is
+from the schematic: the window comparator is drawn and passes DRC and LVS, but pievfc.toml does
+not yet simulate its extracted netlist (signoff/pending, wincomp-extracted). Trim and drift find the
+code from the DAC equation and confirm it on transistors; the real-number model is not built yet.
 
-| row | limit | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| frequency at 200 mV, code 32 (kHz) | 158.3 .. 175 at tt, 125 .. 208.3 | 162.8 | 134.3 | 202.2 | met |
-| duty at 200 mV (%) | 40 .. 60 | 49.9 | 50.0 | 49.5 | met |
-| nonlinearity, 25 .. 400 mV (% FS) | 1.5 (stretch 0.5 at tt) | 0.45 | 0.45 | 0.51 | met, stretch met |
-| frequency after trim at 200 mV, 1.2 V, 27 C (%) | +-1.5 | +0.39 (code 29) | -0.49 (code 11) | +0.15 (code 55) | met |
-| gain sigma, 30 mismatch samples (sigma/mean) | 0.04 | 0.016 | | | met |
-| drift after trim, -20 .. 85 C (ppm/C) | 300 (stretch 100) | 47 | 52 | 17 | met, stretch met |
-| frequency change over 1.08 .. 1.32 V (%) | 0.5 | 0.01 | 0.06 | 0.21 | met |
-| supply power at 400 mV (uW) | 14 | 13.3 | | | met |
-| V-to-I loop phase margin, 25 / 400 mV (deg) | 60 | 86 / 74 | 86 / 81 | 90 / 74 | met |
-| reference loop phase margin (deg) | 60 | 74 | 76 | 72 | met |
-| start-up, 1 us / 100 us ramp (us) | 50 | 11.0 / 3.3 | 18.5 / 5.0 | 8.1 / 4.8 | met |
-| V_L above IDIS while discharging, codes 0 and 63 (V) | 0.15 (project row) | 0.198 | 0.270 | 0.114 | open at ff |
-| follower gate at 25 mV / headroom at 400 mV (V) | 0.15 (project rows) | 0.238 / 0.308 | 0.288 / 0.169 | 0.182 / 0.434 | met |
-| model against transistors | +-0.5% | | | | not built |
-| trim logic bench, reset test, flow | 0 | | | | not built |
+| row | limit | tt | ss | ff | netlist | status |
+|---|---|---|---|---|---|---|
+| frequency at 200 mV, code 32 (kHz) | 158.3 .. 175 at tt, 125 .. 208.3 | 163.7 | 134.4 | 203.9 | schematic | met |
+| duty at 200 mV (%) | 40 .. 60 | 49.2 | 49.2 | 49.3 | schematic | met |
+| nonlinearity, 25 .. 400 mV (% FS) | 1.5 (stretch 0.5 at tt) | 0.49 | 0.49 | 0.49 | schematic | met, stretch met |
+| frequency after trim at 200 mV, 1.2 V, 27 C (%) | +-1.5 | +0.01 (code 30) | -0.44 (code 11) | +0.34 (code 56) | schematic | met |
+| gain sigma, 30 mismatch samples (sigma/mean) | 0.04 | 0.037 | | | schematic | met |
+| mean gain at code 32, 30 samples (kHz/V) | 664 .. 959 (project row) | 795.8 | | | schematic | met |
+| drift after trim, -20 .. 85 C, five temperatures (ppm/C) | 300 (stretch 100) | 30 | 25 | 22 | schematic | met, stretch met |
+| frequency change over 1.08 .. 1.32 V (%) | 0.5 | 0.01 | 0.02 | 0.06 | schematic | met |
+| supply power at 400 mV (uW) | 14 | 12.7 | | | schematic | met |
+| V-to-I loop phase margin, 25 / 400 mV (deg) | 60 | 86 / 73 | 85 / 81 | 89 / 73 | schematic | met |
+| reference loop phase margin (deg) | 60 | 74 | 76 | 72 | schematic | met |
+| start-up, 1 us / 100 us ramp (us) | 50 | 16.6 / 4.0 | 25.6 / 7.4 | 12.0 / 3.9 | schematic | met |
+| V_L above IDIS while discharging, 25 / 400 mV (V) | 0.15 (project row) | 0.195 / 0.277 | 0.215 / 0.285 | 0.166 / 0.259 | schematic | met |
+| saturation margin of the timing-current devices, 25 / 400 mV (V) | 0.05 (project row) | 0.091 / 0.053 | 0.063 / 0.057 | 0.008 / 0.049 | schematic | open at ff |
+| V-to-I dc loop gain at 25 mV (dB) | 40 (project row) | 47.6 | 52.1 | 28.3 | schematic | open at ff |
+| follower gate at 25 mV / headroom at 400 mV (V) | 0.15 (project rows) | 0.238 / 0.308 | 0.288 / 0.168 | 0.182 / 0.434 | schematic | met |
+| mirror nd-ng loop peaking (dB) | 1.25 (project row) | 0 | 0 | 0 | schematic | met |
+| edges while the input is 0 V | 0 (project row) | 1 | 0 | 0 | schematic | open at tt |
+| comparator delay, mean of both edges at 400 mV, code 32 (ns) | 20 .. 40 (signoff/wincomp.toml) | 47.4 | | | extracted | open (31.0 on the schematic, tt, signoff sim) |
+| wincomp DRC errors / LVS | 0 / match | 0 / match | | | layout | met |
+| model against transistors | +-0.5% | | | | | not built |
+| trim logic bench, reset test, flow | 0 | | | | | not built |
 
 The figure below is made by scripts/plot_transfer.py from the nl runs of that sign-off run: the
 frequency against input at code 32, and its deviation from the least-squares line, whose bow is
-the comparator delay's 4 t_d f term.
+the comparator delay's 4 t_d f term. It was made on the earlier design and has not been redrawn.
 
 ![transfer](doc/transfer.png)
+
+The drawn window comparator, rendered from the GDS by layout/plot.py:
+
+![wincomp](doc/wincomp_layout.png)
 
 The open items are listed in signoff/pending; the review of the plan and its runs is in
 doc/design_review.rst, and design failures with their fixes in
@@ -112,9 +124,13 @@ signoff/pievfc.toml at the three corners and judges each figure against the lock
 run whose last line is SIGNOFF PASS is signed off. A figure not yet met, and every part not built
 yet, stands in signoff/pending, which `make signoff` prints before the run.
 
-A whole CI run (`.ci/run`: netlisting, the unit tests and the sign-off run with its planted
-fault) took 1034 s on 8 cores, ending SIGNOFF OPEN: every row built is met, and the rows of the
-parts not built yet stand open in signoff/pending.
+A whole CI run (`.ci/run`: netlisting, drawing the core, the unit tests, the core's sign-off run
+and the converter's sign-off run with its planted fault) took 768 s on 8 cores and 4,439
+core-seconds (user and system time of all children, which `.ci/run` prints at its end), against a
+budget of 9,000 core-seconds. The figures in Results come from the run before it, which differed
+only in the vin_zero window (60 us at zero instead of 45 us) and in the core's configuration, which
+it did not run. Both configurations end SIGNOFF OPEN once the rows listed in signoff/pending are
+counted open.
 
 Where the plan named a package the machine serves, it is used as named; xschem, ngspice and
 signoff come with the machine, and pytest and matplotlib (for the plot only) come from PyPI.
