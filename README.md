@@ -125,12 +125,12 @@ run whose last line is SIGNOFF PASS is signed off. A figure not yet met, and eve
 yet, stands in signoff/pending, which `make signoff` prints before the run.
 
 A whole CI run (`.ci/run`: netlisting, drawing the core, the unit tests, the core's sign-off run
-and the converter's sign-off run with its planted fault) took 768 s on 8 cores and 4,439
+and the converter's sign-off run with its planted fault) took 797 s on 8 cores and 4,491
 core-seconds (user and system time of all children, which `.ci/run` prints at its end), against a
-budget of 9,000 core-seconds. The figures in Results come from the run before it, which differed
-only in the vin_zero window (60 us at zero instead of 45 us) and in the core's configuration, which
-it did not run. Both configurations end SIGNOFF OPEN once the rows listed in signoff/pending are
-counted open.
+budget of 9,000 core-seconds; both configurations ended SIGNOFF OPEN, every row not in
+signoff/pending met. The figures in Results come from the run before it, which differed only in
+the vin_zero window (45 us at zero; the edges row is from the later run) and did not run the core's
+configuration (the delay and DRC/LVS rows are from the later run).
 
 Where the plan named a package the machine serves, it is used as named; xschem, ngspice and
 signoff come with the machine, and pytest and matplotlib (for the plot only) come from PyPI.
