@@ -86,7 +86,8 @@ def main(kind):
     for temp in TEMPS:
         if temp not in temps:
             temps[temp] = run(best, temp)
-        print(f"f_{temp:g}c_khz = {temps[temp] / 1e3:.6g}".replace("-", "m"))
+        name = f"{temp:g}".replace("-", "m")
+        print(f"f_{name}c_khz = {temps[temp] / 1e3:.6g}")
     print(f"drift_ppm_c = {vfcmeas.box_drift_ppm(list(temps), list(temps.values()), measured[best]):.4g}")
 
 

@@ -3,20 +3,13 @@
 .include ../../spice/pievfc.spice
 
 .param code=0
-.param b5={floor(code/32)} b4={floor(code/16)-2*floor(code/32)} b3={floor(code/8)-2*floor(code/16)}
-.param b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
+.include ../code.inc
 
 vdd vdd 0 {vdd}
 vvref vref_s 0 {vref}
 rvref vref_s vref 10k
 vvin vin_s 0 {vin}
 rvin vin_s vin 10k
-vt5 t5 0 {b5*vdd}
-vt4 t4 0 {b4*vdd}
-vt3 t3 0 {b3*vdd}
-vt2 t2 0 {b2*vdd}
-vt1 t1 0 {b1*vdd}
-vt0 t0 0 {b0*vdd}
 
 * timing node: mid-window, 5 mV under V_H (charging), over V_H, 5 mV over V_L (discharging)
 vpos pos 0 pwl(0 0.5 20u 0.5 25u 1 42u 1 47u 0)
