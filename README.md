@@ -125,7 +125,7 @@ run whose last line is SIGNOFF PASS is signed off. A figure not yet met, and eve
 yet, stands in signoff/pending, which `make signoff` prints before the run.
 
 A whole CI run (`.ci/run`: netlisting, drawing the core, the unit tests, the core's sign-off run
-and the converter's sign-off run with its planted fault) took 797 s on 8 cores and 4,491
+and the converter's sign-off run with its planted fault) took 786 s on 8 cores and 4,637
 core-seconds (user and system time of all children, which `.ci/run` prints at its end), against a
 budget of 9,000 core-seconds; both configurations ended SIGNOFF OPEN, every row not in
 signoff/pending met. The figures in Results come from the run before it, which differed only in
