@@ -20,7 +20,7 @@ DEVICES = {
     "MTN": ("n", 0.5, 2, 1, "TN NS2 VSS"),
     "M1A": ("n", 4, 1, 2, "NU VHR TN"),
     "M1B": ("n", 4, 1, 2, "N1B VC TN"),
-    "MTP": ("p", 1, 2, 1, "TP PBP VDD"),
+    "MTP": ("p", 1.5, 2, 1, "TP PBP VDD"),
     "M2C": ("p", 4, 1, 2, "N2C VC TP"),
     "M2D": ("p", 4, 1, 2, "ND VLR TP"),
     "MPU": ("p", 0.45, 0.5, 1, "NU NU VDD"),
@@ -68,25 +68,32 @@ RESISTORS = ["LH R1B", "R1B R2B", "R2B R3B", "R3B R4B", "R4B R5B", "R5B VR",
              "VR R7B", "R7B R8B", "R8B R9B", "R9B R10B", "R10B R11B", "R11B V0"]
 PORTS = "VDD VSS VC VHR VLR VS VR FO IBC IBO".split()
 
-# rows from the bottom: side of drains and sources, then (well net, units left to right)
+# rows from the bottom: side of drains and sources, then (well net, units left to right[, least x])
 # NAME a unit, A+B one instance whose fingers share drains, -NAME dummy, | tie; NAME^ gate on the drain side,
-# NAME* sources and NAME% sources and drains on the gate side; dummies and ties go to the gate side
+# NAME* sources and NAME% sources and drains on the gate side; dummies and ties go to the gate side.
+# The decision node Y has a channel of its own between the cascoded sinks (row 2) and the sources (row 3),
+# which are stacked column over column with the inverter MI1 right beside them; the P pair (row 0) sits
+# under the ND sinks, the N pair (row 4) over the NU and N1B loads, the bias rows on top beside the ladder.
 ROWS = [
-    ("up", [("VSS", "-MSWT1 MSWT1 MSWT2 MNSB MSWT3 -MSWT1"), ("VSS", "-MS1 MS1 MS2 MS2 MS1 -MS1"),
-            ("VSS", "MN2D MTN MNCB")]),
-    ("up", [("VSS", "-M1A M1A M1B M1B M1A -M1A"), ("VSS", "MN0A+MN0A MN0B+MN0B MN0B+MN0B MN0A+MN0A")]),
-    ("up", [("VSS", "-MND MNDK1+MNDK2 MND MNDK3+MNDK4 -MND"), ("VSS", "-MNC MNC MNCM MNCM MNC -MNC")]),
-    ("up", [("VSS", "-MNDC MNDKC1+MNDKC2* MNDC* MNDKC3+MNDKC4* -MNDC MKN* MI1N^* MKNS% MI2N* MON*"),
-            ("VSS", "-MNCC MNCC* MNCMC* MNCMC* MNCC* -MNCC")]),
-    ("down", [("VDD", "-MPU MPUK1+MPUK2* MPU* MPUK3+MPUK4* -MPU MKP* MI1P^* MKPS% MI2P*"),
-              ("VDD", "-MPB MPB* MPBM* MPBM* MPB* -MPB"), ("TP", "-M2C M2C* M2D* M2D* M2C* -M2C"), ("LH", "MOP*")]),
-    ("up", [("VDD", "-MP1D MP1D MP1M MP1M MP1D -MP1D | MPC MPSB MPCB | MPO MPL1 MPL2 MPL3 | MPPD MTP")]),
+    ("up", [("VDD", "MPPD MTP%"), ("TP", "-M2C M2C% M2D* M2D* M2C% -M2C"), ("VSS", "-MS1 MS1 MS2 MS2 MS1 -MS1")]),
+    ("up", [("VSS", "-MNC MNC* MNCM* MNCM* MNC* -MNC -MND MNDK1+MNDK2* MND* MNDK3+MNDK4* -MND")]),
+    ("up", [("VSS", "-MNCC MNCC% MNCMC% MNCMC% MNCC% -MNCC -MNDC MNDKC1+MNDKC2* MNDC% MNDKC3+MNDKC4* "
+                    "-MNDC MI1N^% <MKN*/<MKNS% MI2N* MON*")]),
+    ("down", [("VDD", "-MPB MPB% MPBM* MPBM* MPB% -MPB -MPU MPUK1+MPUK2* MPU% MPUK3+MPUK4* -MPU MI1P^% <MKP*/<MKPS% MI2P*"),
+              ("LH", "<MOP*")]),
+    ("down", [("VSS", "-M1A M1A* M1B* M1B* M1A* -M1A MTN%", 4.4), ("VDD", "MPO% MPL1* MPL2* MPL3*")]),
+    ("up", [("VDD", "MPC MPSB MPCB"), ("VDD", "-MP1D MP1D MP1M MP1M MP1D -MP1D")]),
+    ("up", [("VSS", "MN2D MNCB"), ("VSS", "-MSWT1 MSWT1 MSWT2 MNSB MSWT3 -MSWT1")]),
+    ("up", [("VSS", "MN0A+MN0A MN0B+MN0B MN0B+MN0B MN0A+MN0A", 24.0)]),
 ]
-# decision nets first: they get the shortest spines
+# decision nets first: they get the best spines; no spine crosses the track of a quiet net
 PRIORITY = "Y YB FO ND NU N1B N2C VS KP KN".split()
+LONE = set(PRIORITY) | {"YM", "NDM", "NUM", "NCM"}  # tracks with no neighbour on the levels beside them
+QUIET = {"Y": 0.6, "YB": 0.6}  # net: clearance of other spines and tracks from its tracks, um
 
 GAP, TAP_GAP, WELL_GAP, TAP = 0.4, 0.6, 2.5, 0.78
-PITCH, SPINE_PITCH, CLEAR = 0.5, 0.5, 0.75
+PITCH, SPINE_PITCH, CLEAR, QUIET_CLEAR = 0.5, 0.5, 0.5, 0.45
+PAD = {False: (0.1, 0.53, 0.30), True: (0.07, 0.37, 0.14)}  # gate pad poly and contact beyond the active; turned: small
 
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0), "via1": (19, 0),
           "m2": (10, 0), "m2label": (10, 25), "via2": (29, 0), "m3": (30, 0), "m3label": (30, 25),
@@ -130,60 +137,81 @@ def tie(x, y, well):
         rect("psd", x - 0.03, y - 0.03, x + TAP + 0.03, y + TAP + 0.03)
 
 
-# placement along each row
+# placement along each row. A/B abuts two devices on a shared diffusion (A's right, B's left), which has
+# no terminal when its net is theirs alone; <NAME turns a one-finger device round, its drain on the left
+internal = {net for net in {n for device in DEVICES.values() for n in device[4].split()}
+            if sum(device[4].split().count(net) for device in DEVICES.values()) == 2} - set(PORTS)
 left = {name: device[3] for name, device in DEVICES.items()}
 placed = []
 for side, groups in ROWS:
     x, items = 0.0, []
-    for well, tokens in groups:
+    for well, tokens, *at in groups:
+        x = max([x] + at)
         start = x
         tokens = ["|"] + tokens.split() + ["|"]
-        kind = DEVICES[tokens[1].strip("-^*%").split("+")[0]][0]
+        kind = DEVICES[tokens[1].strip("-<^*%").split("/")[0].split("+")[0]][0]
         for n, token in enumerate(tokens):
             if token == "|":
                 x += TAP_GAP if n else 0
                 items.append({"tie": True, "x": x, "net": well if kind == "p" else "VSS", "well": kind == "p"})
                 x += TAP + (TAP_GAP if n < len(tokens) - 1 else 0)
                 continue
-            names = token.strip("-^*%").split("+")
-            kind, w, l, units, nets = DEVICES[names[0]]
-            assert all(DEVICES[name][2] == l and DEVICES[name][4] == nets for name in names), token
-            if token.startswith("-"):
-                nets = f"{well} {well} {well}"
-            else:
-                for name in names:
-                    left[name] -= 1
-            params = {"w": f"{w / units * len(names):g}u", "l": f"{l:g}u", "ng": str(len(names))}
-            cell, strips, fingers, activ = pcell("nmos" if kind == "n" else "pmos", params)
+            item = {"parts": [], "strips": [], "gates": []}
+            for part in token.split("/"):
+                names = part.strip("-<^*%").split("+")
+                kind, w, l, units, nets = DEVICES[names[0]]
+                assert all(DEVICES[name][2] == l and DEVICES[name][4] == nets for name in names), token
+                if part.startswith("-"):
+                    nets = f"{well} {well} {well}"
+                else:
+                    for name in names:
+                        left[name] -= 1
+                drain, gate, source = nets.split()
+                assert "<" not in part or len(names) == 1, token
+                params = {"w": f"{w / units * len(names):g}u", "l": f"{l:g}u", "ng": str(len(names))}
+                cell, strips, fingers, activ = pcell("nmos" if kind == "n" else "pmos", params)
+                dx = item["activ"].right - 0.3 - activ.left if item["parts"] else 0.0
+                shift = lambda box: box.moved(pya.DVector(dx, 0))
+                strips = [(shift(box), source if (k % 2 == 0) != ("<" in part) else drain,
+                           part.startswith("-") or "%" in part or "*" in part and (k % 2 == 0) != ("<" in part))
+                          for k, box in enumerate(strips)]
+                if item["parts"]:
+                    assert item["strips"][-1][1] == strips[0][1], token
+                    if strips[0][1] in internal:
+                        item["strips"][-1] = (item["strips"][-1][0], strips[0][1], None)
+                    strips = strips[1:]
+                item["strips"] += strips
+                item["gates"].append(([shift(box) for box in fingers], gate, "^" in part, shift(activ)))
+                item["activ"] = item["activ"] + shift(activ) if item["parts"] else activ
+                item["parts"].append((cell, dx))
             x += GAP if tokens[n - 1] != "|" else 0
-            away = set(range(len(strips))) if "%" in token or token.startswith("-") else \
-                set(range(0, len(strips), 2)) if "*" in token else set()
-            items.append({"x": x - activ.left, "cell": cell, "strips": strips, "fingers": fingers, "activ": activ,
-                          "nets": nets.split(), "kind": kind, "turned": "^" in token, "away": away})
-            x += activ.width()
+            item.update(x=x - item["activ"].left, kind=kind)
+            items.append(item)
+            x += item["activ"].width()
         items.append({"group": True, "x1": start, "x2": x, "kind": kind})
         x += WELL_GAP
     placed.append(items)
 assert not any(left.values()), left
-heights = [max([TAP] + [item["activ"].top for item in items if "cell" in item]) for items in placed]
+tops = [max(item["activ"].top for item in items if "parts" in item) for items in placed]
+heights = [max(TAP, top) for top in tops]
 
 
-def gate_pad(item, up):
+def gate_pad(item, fingers, turned, activ, up):
     """poly joining the fingers, its contact and metal1 pad, beyond the active edge"""
-    activ, fingers, strips = item["activ"], item["fingers"], item["strips"]
     edge = activ.top if up else activ.bottom
     sign = 1 if up else -1
     x1, x2 = fingers[0].left, fingers[-1].right
     centre = (x1 + x2) / 2 if len(fingers) > 1 else fingers[0].center().x
-    if len(fingers) == 1 and not item["turned"]:  # clear of strips that come this way
-        low = strips[0].right + 0.36 if 0 in item["away"] else -1e9
-        high = strips[-1].left - 0.36 if 1 in item["away"] else 1e9
+    facing = [box for box, _, away in item["strips"] if away is (not turned)]
+    if len(fingers) == 1:  # clear of strips that come this way
+        low = max([box.right + 0.36 for box in facing if box.right <= x1] + [-1e9])
+        high = min([box.left - 0.36 for box in facing if box.left >= x2] + [1e9])
         assert low <= high + 1e-6, "no room for the gate contact"
         centre = min(max(centre, low), high)
-    assert len(fingers) == 1 or not any(n % 2 for n in item["away"]), "drains cross the gate contact"
-    if len(fingers) == 1:
-        x1, x2 = min(x1, centre - 0.15), max(x2, centre + 0.15)
-    width = 0.11 if item["turned"] else 0.13
+        x1, x2 = (centre - 0.15, centre + 0.15) if turned else (min(x1, centre - 0.15), max(x2, centre + 0.15))
+    else:
+        assert not any(x1 < box.center().x < x2 for box in facing), "strips cross the gate contact"
+    width = 0.11 if turned else 0.13
     return centre, edge, sign, (x1, x2), width
 
 
@@ -196,18 +224,17 @@ for r, items in enumerate(placed):
         if item.get("tie"):
             y = 0.09 if up else TAP - 0.09
             terminals.append((gate_channel, not up, item["net"], item["x"] + TAP / 2, y, 0.13, r))
-        elif "cell" in item:
-            drain, gate, source = item["nets"]
-            for n, strip in enumerate(item["strips"]):
-                rising = up != (n in item["away"])
-                y = strip.top - 0.05 if rising else strip.bottom + 0.05
-                channel = sd_channel if n not in item["away"] else gate_channel
-                terminals.append((channel, rising, drain if n % 2 else source, item["x"] + strip.center().x, y, 0.08, r))
-            turned = item["turned"]
-            assert not turned or (len(item["fingers"]) == 1 and item["fingers"][0].width() > 0.49), "gate too short to turn"
-            centre, edge, sign, _, width = gate_pad(item, up == turned)
-            channel = sd_channel if turned else gate_channel
-            terminals.append((channel, up if turned else not up, gate, item["x"] + centre, edge + sign * 0.25, width, r))
+        elif "parts" in item:
+            for strip, net, away in item["strips"]:
+                if away is not None:
+                    rising = up != away
+                    y = strip.top - 0.05 if rising else strip.bottom + 0.05
+                    terminals.append((gate_channel if away else sd_channel, rising, net, item["x"] + strip.center().x, y, 0.08, r))
+            for fingers, gate, turned, activ in item["gates"]:
+                assert not turned or (len(fingers) == 1 and fingers[0].width() > 0.49), "gate too short to turn"
+                centre, edge, sign, _, width = gate_pad(item, fingers, turned, activ, up == turned)
+                channel = sd_channel if turned else gate_channel
+                terminals.append((channel, up if turned else not up, gate, item["x"] + centre, edge + sign * (PAD[turned][2] - 0.05), width, r))
 
 # ladder: units side by side, every other one mirrored so that like ends face, a dummy at each end
 ladder_nets = [["VSS", "VSS"]] + [pair.split() for pair in RESISTORS] + [["VSS", "VSS"]]
@@ -226,84 +253,96 @@ for n, (x, box, net) in enumerate(pads):
     if net in outside and (n == 0 or pads[n - 1][2] != net):
         terminals.append((0, False, net, ladder_x + x, None, 0.13, None))
 
-# each channel: nets reached from below only, from both sides, from above only; a net that both sides
-# reach gets one track unless its stubs would cross another's, then one on each side
+# each channel: a track for each net, or one for its rising and one for its falling stubs where one track
+# would make stubs cross; a track whose stubs rise beside another's falling stubs lies below it
 priority = lambda net: (PRIORITY.index(net) if net in PRIORITY else len(PRIORITY), net)
+sides = {}
+for t in terminals:
+    sides.setdefault((t[0], t[2]), set()).add(t[1])
 split = set()
-zones = []
+key_of = lambda t: (t[0], 1 if len(sides[t[0], t[2]]) == 2 and (t[0], t[2]) not in split else 0 if t[1] else 2, t[2])
+below = {}  # track: tracks that must lie lower
 for c in range(len(ROWS) + 1):
     here = [t for t in terminals if t[0] == c]
-    below = {t[2] for t in here if t[1]}
-    above = {t[2] for t in here if not t[1]}
     while True:
-        both = sorted(below & above - {n for (k, n) in split if k == c}, key=priority)
-        order = graphlib.TopologicalSorter({net: set() for net in both})
-        for a in both:
-            for b in both:
-                if a != b and any(abs(s[3] - t[3]) < s[5] + t[5] + 0.2 for s in here if s[1] and s[2] == a
-                                  for t in here if not t[1] and t[2] == b):
-                    order.add(b, a)  # a's rising stub passes under b's track
+        for key in [key for key in below if key[0] == c]:
+            del below[key]
+        below.update({key_of(t): set() for t in here})
+        for s in here:
+            for t in here:
+                if s[1] and not t[1] and s[2] != t[2] and abs(s[3] - t[3]) < s[5] + t[5] + 0.2:
+                    below[key_of(t)].add(key_of(s))
         try:
-            both = list(order.static_order())
+            tuple(graphlib.TopologicalSorter({k: v for k, v in below.items() if k[0] == c}).static_order())
             break
         except graphlib.CycleError as error:
-            split.add((c, max(error.args[1][:-1], key=priority)))
-    lower = sorted(below - set(both), key=priority)
-    upper = sorted(above - set(both), key=priority)
-    zones.append((lower, both, upper))
+            split.add((c, max(error.args[1][:-1], key=lambda key: priority(key[2]))[2]))
 
-# spines on metal3 near their nets' terminals, for nets in more than one channel or split
-tracks_of = {}
-for c, (lower, both, upper) in enumerate(zones):
-    for zone, nets in enumerate((lower, both, upper)):
-        for net in nets:
-            tracks_of.setdefault(net, []).append((c, zone))
-spine = {}
-for net in sorted(tracks_of, key=priority):
-    channels = [c for c, _ in tracks_of[net]]
-    if len(channels) < 2:
-        continue
-    xs = sorted(t[3] for t in terminals if t[2] == net)
-    start = round(xs[len(xs) // 2] * 20) / 20
-    for step in range(400):
-        x = start + SPINE_PITCH * ((step + 1) // 2) * (1 if step % 2 else -1)
-        if all(abs(x - other) >= SPINE_PITCH or max(channels) < min(cs) or min(channels) > max(cs)
-               for other, cs in spine.values()):
-            spine[net] = (x, channels)
-            break
-
-# tracks: one level each in the middle zone, packed from the left in the others
-levels = {}  # (channel, zone, net): level
+# spines on metal3 for nets with more than one track, where they add the least track length (most dearly in
+# channels of decision nets), clear of each other and of the quiet nets' tracks
 reach = {}
 for t in terminals:
-    c, from_below, net = t[0], t[1], t[2]
-    zone = 1 if net in zones[c][1] else (0 if from_below else 2)
-    reach.setdefault((c, zone, net), []).append(t[3])
+    reach.setdefault(key_of(t), []).append(t[3])
+keep_out = {key: (min(xs) - 0.4 - QUIET[key[2]], max(xs) + 0.4 + QUIET[key[2]])
+            for key, xs in reach.items() if key[2] in QUIET}
+busy = [1 + len({key[2] for key in below if key[0] == c and key[2] in PRIORITY}) for c in range(len(ROWS) + 1)]
+spine = {}
+for net in sorted({key[2] for key in below}, key=priority):
+    keys = [key for key in below if key[2] == net]
+    if len(keys) < 2:
+        continue
+    channels = [key[0] for key in keys]
+    xs = sorted(x for key in keys for x in reach[key])
+    free = lambda x: all(abs(x - other) >= SPINE_PITCH * (2 if net in PRIORITY or name in PRIORITY else 1)
+                         or max(channels) < min(cs) or min(channels) > max(cs) for name, (other, cs) in spine.items()) and \
+        not any(min(channels) <= key[0] <= max(channels) and a <= x <= b for key, (a, b) in keep_out.items() if key[2] != net)
+    cost = lambda x: (sum(max(0, min(reach[key]) - x, x - max(reach[key])) * busy[key[0]] for key in keys), abs(x - xs[len(xs) // 2]))
+    x = min((n / 20 for n in range(round(xs[0] * 20) - 200, round(xs[-1] * 20) + 200) if free(n / 20)), key=cost)
+    spine[net] = (x, channels)
 for key, xs in reach.items():
     xs += [spine[key[2]][0]] if key[2] in spine else []
-span = {key: (min(xs) - 0.2, max(xs) + 0.2) for key, xs in reach.items()}
-count = []
-for c, (lower, both, upper) in enumerate(zones):
-    base = 0
-    for zone, nets in enumerate((lower, both, upper)):
-        ends = []
-        for key in sorted(((c, zone, net) for net in nets), key=lambda key: span[key][0] if zone != 1 else 0):
-            x1, x2 = span[key]
-            free = [n for n, end in enumerate(ends) if end + 0.3 <= x1] if zone != 1 else []
-            if free:
-                ends[free[0]] = max(x2, x1 + 0.8)
-                levels[key] = base + free[0]
-            else:
-                ends.append(max(x2, x1 + 0.8))
-                levels[key] = base + len(ends) - 1
-        base += len(ends)
-    count.append(base)
+span = {key: (min(xs) - 0.2, max(max(xs) + 0.2, min(xs) + 0.6)) for key, xs in reach.items()}
 
-# heights: each channel, then the row above it
+# levels: tracks reached from below or from both sides, each as low as its order allows, then tracks reached only
+# from above, each as high as it can in as few levels as will do; the supplies first, then the decision nets
+levels, count = {}, []
+gap = lambda a, b: max(QUIET.get(a[2], 0), QUIET.get(b[2], 0), 0.3)
+for c in range(len(ROWS) + 1):
+    keys = sorted((key for key in below if key[0] == c), key=lambda key: (key[2] not in ("VDD", "VSS"), priority(key[2]), key[1]))
+    clash = lambda key, level: any(abs(levels[other] - level) <= (1 if {key[2], other[2]} & LONE else 0)
+                                   and other != key and span[other][0] < span[key][1] + gap(key, other)
+                                   and span[key][0] < span[other][1] + gap(key, other) for other in levels if other[0] == c)
+    lower = [key for key in keys if key[1] < 2]
+    while len(levels) < sum(1 for key in levels if key[0] != c) + len(lower):
+        key = next(key for key in lower if key not in levels and below[key] <= set(levels))
+        levels[key] = max([levels[other] + 1 for other in below[key]] + [0])
+        while clash(key, levels[key]):
+            levels[key] += 1
+    height = max([levels[key] + 1 for key in lower] + [1])
+    upper = [key for key in keys if key[1] == 2]
+    while True:
+        for key in upper:
+            lowest = max([levels[other] + 1 for other in below[key]] + [0])
+            levels[key] = height - 1
+            while levels[key] >= lowest and clash(key, levels[key]):
+                levels[key] -= 1
+            if levels[key] < lowest:
+                break
+        else:
+            break
+        for key in upper:
+            levels.pop(key, None)
+        height += 1
+    count.append(height)
+
+# heights: each channel, then the row above it; a quiet net's channel is drawn tight
+quiet = {key[0] for key in levels if key[2] in QUIET and key[1] == 1}
+assert all(ROWS[c - 1][0] == "up" for c in quiet)
 channel_y, row_y = [], []
 for c in range(len(ROWS) + 1):
-    channel_y.append(0.0 if c == 0 else row_y[c - 1] + heights[c - 1] + CLEAR)
-    row_y.append(channel_y[c] + (count[c] - 1) * PITCH + CLEAR)
+    clear = QUIET_CLEAR if c in quiet else CLEAR
+    channel_y.append(0.0 if c == 0 else row_y[c - 1] + heights[c - 1] + clear)
+    row_y.append(channel_y[c] + (count[c] - 1) * PITCH + clear)
 track_y = {key: channel_y[key[0]] + level * PITCH for key, level in levels.items()}
 ladder_y = row_y[0] + 0.6
 
@@ -311,18 +350,24 @@ ladder_y = row_y[0] + 0.6
 for r, items in enumerate(placed):
     y0, up = row_y[r], ROWS[r][0] == "up"
     for item in items:
-        if "cell" in item:
+        if "parts" in item:
             x = item["x"]
-            top.insert(pya.DCellInstArray(item["cell"].cell_index(), pya.DTrans(pya.DVector(x, y0))))
-            centre, edge, sign, (x1, x2), width = gate_pad(item, up == item["turned"])
-            rect("poly", x + x1, y0 + edge + sign * 0.1, x + x2, y0 + edge + sign * 0.53)
-            rect("cont", x + centre - 0.08, y0 + edge + sign * 0.30, x + centre + 0.08, y0 + edge + sign * 0.46)
+            for cell, dx in item["parts"]:
+                top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x + dx, y0))))
+            for strip, _, away in item["strips"]:
+                if away is None:  # the shared diffusion's metal1, grown sideways to its least area
+                    rect("m1", x + strip.center().x - 0.18, y0 + strip.bottom, x + strip.center().x + 0.18, y0 + strip.top)
+            for fingers, _, turned, activ in item["gates"]:
+                centre, edge, sign, (x1, x2), width = gate_pad(item, fingers, turned, activ, up == turned)
+                low, high, cont = PAD[turned]
+                rect("poly", x + x1, y0 + edge + sign * low, x + x2, y0 + edge + sign * high)
+                rect("cont", x + centre - 0.08, y0 + edge + sign * cont, x + centre + 0.08, y0 + edge + sign * (cont + 0.16))
         elif item.get("tie"):
             tie(item["x"], y0, item["well"])
         elif item["kind"] == "p":
             runs = []
             for other in items:
-                if "cell" in other and item["x1"] <= other["x"] < item["x2"]:
+                if "parts" in other and item["x1"] <= other["x"] < item["x2"]:
                     a, b = other["x"] + other["activ"].left, other["x"] + other["activ"].right
                     if runs and a - runs[-1][1] < 1.0:
                         runs[-1] = [runs[-1][0], b, max(runs[-1][2], other["activ"].top)]
@@ -348,22 +393,22 @@ for (x1, box1, net1), (x2, box2, net2) in zip(pads, pads[1:]):
 # stubs on metal1 from each terminal to its track, a via1 pad on the track
 first, landed = {}, {}
 for c, from_below, net, x, y, half, r in terminals:
-    zone = 1 if net in zones[c][1] else (0 if from_below else 2)
-    track = track_y[c, zone, net]
+    key = key_of((c, from_below, net))
+    track = track_y[key]
     y = ladder_y + resistor_m1[0].top - 0.05 if r is None else row_y[r] + y
     end = track + (0.15 if track > y else -0.15)
     rect("m1", x - half, y, x + half, end)
-    near = [other for other in landed.get((c, zone, net), []) if abs(other - x) < 0.45]
+    near = [other for other in landed.get(key, []) if abs(other - x) < 0.45]
     rect("m1", min([x] + near) - 0.13, track - 0.15, max([x] + near) + 0.13, track + 0.15)
     if not near:  # stubs close together share one via
         via("via1", x, track)
-        landed.setdefault((c, zone, net), []).append(x)
+        landed.setdefault(key, []).append(x)
     first.setdefault(net, (x, track))
 
 # tracks on metal2, spines on metal3, port labels
 for key, y in track_y.items():
     x1, x2 = span[key]
-    rect("m2", x1, y - 0.1, max(x2, x1 + 0.8), y + 0.1)
+    rect("m2", x1, y - 0.1, x2, y + 0.1)
     if key[2] in spine:
         via("via2", spine[key[2]][0], y)
 for net, (x, channels) in spine.items():

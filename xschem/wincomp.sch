@@ -105,12 +105,12 @@ C {lab_pin.sym} 660 290 0 1 {name=l87 lab=N1B}
 C {lab_pin.sym} 620 320 0 0 {name=l88 lab=VC}
 C {lab_pin.sym} 660 350 0 1 {name=l89 lab=TN}
 C {lab_pin.sym} 660 320 0 1 {name=l90 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 480 0 0 {name=MTP l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 480 0 0 {name=MTP l=2u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 510 0 1 {name=l91 lab=TP}
 C {lab_pin.sym} 620 480 0 0 {name=l92 lab=PBP}
 C {lab_pin.sym} 660 450 0 1 {name=l93 lab=VDD}
 C {lab_pin.sym} 660 480 0 1 {name=l94 lab=VDD}
-T {pmos tail, discharging} 685 435 0 0 0.2 0.2 {}
+T {pmos tail 1.5x, discharging: balances the edges (extracted)} 685 435 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 640 0 0 {name=M2C l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 670 0 1 {name=l95 lab=N2C}
 C {lab_pin.sym} 620 640 0 0 {name=l96 lab=VC}
