@@ -36,13 +36,21 @@ signoff: netlist layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/wincomp.toml
+	signoff run signoff/crossings.toml
 	signoff run $(CONFIG)
 
 test: unit signoff
 
-sweep trim:
+trim:
 	@echo "make $@: the real-number model (model/pievfc_model.sv) is not built yet" >&2
 	@exit 1
+
+# the real-number model over 25..400 mV and -20..85 C at CORNER's process and supply: the model bench at the
+# corner (its parameter file, header and netlist), then the block benches at each temperature, two ngspice
+# runs at a time; prints the nonlinearity and the drift, and writes the points to build/sweep/model_CORNER.csv
+sweep: netlist
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	python3 scripts/model.py sweep build/signoff/$(basename $(notdir $(CONFIG))).sim.model $(CORNER)
 
 core-lvs: netlist layout
 	signoff run signoff/wincomp.toml --only drc,lvs

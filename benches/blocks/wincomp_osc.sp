@@ -1,5 +1,6 @@
 * wincomp_osc: the timing node oscillating in the whole converter at 400, 200 and 25 mV (i_t about 600, 300, 37.5 nA)
-* each level: a partial period, one dropped, one measured at the comparator output fo
+* each level: a partial period, one dropped, one measured at the comparator output fo; the edges
+* are counted from the level's start, since a search from an edge's own time can find that edge again
 
 .include ../fixture.inc
 
@@ -25,10 +26,10 @@ foreach level 400 200 25
   let tf = -1
   meas tran t0 when v(xdut.fo)=0.6 rise=1 td=$from
   if t0 > 0
-    meas tran t1 when v(xdut.fo)=0.6 rise=1 td=$&t0
+    meas tran t1 when v(xdut.fo)=0.6 rise=2 td=$from
   end
   if t1 > 0
-    meas tran t2 when v(xdut.fo)=0.6 rise=1 td=$&t1
+    meas tran t2 when v(xdut.fo)=0.6 rise=3 td=$from
   end
   if t2 > 0
     meas tran tf when v(xdut.fo)=0.6 fall=1 td=$&t1
