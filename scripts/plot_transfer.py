@@ -1,7 +1,8 @@
 """Plot frequency against input, and the deviation from the least-squares line, from the nl runs.
 
 usage: python3 scripts/plot_transfer.py RUNFOLDER OUT.png
-RUNFOLDER is build/signoff/pievfc/spec/nl after a sign-off run; each corner's fout.dat is read."""
+RUNFOLDER is build/signoff/pievfc/spec/nl after a sign-off run; each corner's fout.dat is read,
+with the periods the nl bench measures (scripts/vfcmeas.py nl)."""
 
 import os
 import sys
@@ -19,7 +20,8 @@ def main(folder, out):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 5.5), sharex=True)
     for corner in ("tt", "ss", "ff"):
         time, (fout, vdd, vin) = vfcmeas.read_columns(os.path.join(folder, corner, "fout.dat"), 3)
-        points = sorted(vfcmeas.frequency_per_plateau(time, vin, fout, max(vdd) / 2, skip=2, least=2))
+        points = sorted(vfcmeas.frequency_per_plateau(time, vin, fout, max(vdd) / 2, skip=1, least=1,
+                                                        start=vfcmeas.SETTLE))
         inputs, freqs = [1e3 * p[0] for p in points], [p[1] / 1e3 for p in points]
         offset, slope = vfcmeas.fit_line(inputs, freqs)
         full = offset + slope * max(inputs)

@@ -206,9 +206,79 @@ def recovery(time, stimulus, output, threshold, quiet=20e-6):
     return len(stray), before, after
 
 
+def code_stretches(time, trim, high, shortest=1e-6):
+    """(code, start, end) of each stretch where the trim pins hold one code.
+
+    trim is the pins weighted by their bits (32 t5 + ... + t0) and high the pins' high level, so trim/high
+    is the code; samples on a step's edge form short stretches, which are dropped."""
+    if high <= 0:
+        raise MeasureError("the trim pins' high level is not positive")
+    found = []
+    for value, start, end in plateaus(time, [level / high for level in trim], step=0.05, shortest=shortest):
+        code = round(value)
+        if abs(value - code) > 0.05 or not 0 <= code <= 63:
+            raise MeasureError(f"the trim pins read {value:.3f} from {1e6 * start:.4g} us: not a code")
+        if found and found[-1][0] == code:
+            found[-1] = (code, found[-1][1], end)
+        else:
+            found.append((code, start, end))
+    if len(found) < 2:
+        raise MeasureError("the trim code never steps")
+    return found
+
+
+def code_steps(rises, stretches, tolerance=0.005, judged=3, steady=2):
+    """Settling of the output period after each step of the trim code; one dict per step.
+
+    rises are the output's rising edges once the supply is up; stretches come from code_stretches.
+    A step is taken at the last sample of the old code. Its whole periods run between rising edges
+    after it and before the next step; there must be `judged` + `steady` of them. The new code's
+    steady period is the mean of the last `steady`; settle is the number of the first whole period
+    after the step (1 for the first) from which every later period is within `tolerance` of it,
+    one more than their count if the last is not. err is the worst error of the first `judged`,
+    with its sign. The step period runs from the last rising edge before the step to the first
+    after it; gap is it over the longer of the old and new steady periods, above 1 for a lost cycle.
+    The old steady period comes from the previous step, or from the last two whole periods (at
+    least one) of the first stretch. dac is the error of the new over the old steady period against
+    the DAC's k(new)/k(old), which shows a code that did not take."""
+    results = []
+    old_period = None
+    for index in range(1, len(stretches)):
+        (old, begin, step), (new, _, until) = stretches[index - 1], stretches[index]
+        name = f"{old} to {new} at {1e6 * step:.4g} us"
+        before = [edge for edge in rises if begin <= edge <= step]
+        if old_period is None:
+            periods = [later - earlier for earlier, later in zip(before, before[1:])][-steady:]
+            if not periods:
+                raise MeasureError(f"no whole period at code {old} before the step {name}")
+            old_period = sum(periods) / len(periods)
+        if not before:
+            raise MeasureError(f"no rising edge at code {old} before the step {name}")
+        after = [edge for edge in rises if step < edge <= until]
+        periods = [later - earlier for earlier, later in zip(after, after[1:])]
+        if len(periods) < judged + steady:
+            raise MeasureError(f"{len(periods)} whole periods after the step {name}, need {judged + steady}")
+        reference = sum(periods[-steady:]) / steady
+        errors = [period / reference - 1 for period in periods]
+        settle = len(periods) + 1
+        while settle > 1 and abs(errors[settle - 2]) <= tolerance:
+            settle -= 1
+        results.append({
+            "old": old, "new": new, "time": step,
+            "phase": (step - before[-1]) / old_period,
+            "settle": settle,
+            "err": max(errors[:judged], key=abs),
+            "gap": (after[0] - before[-1]) / max(old_period, reference),
+            "dac": reference / old_period / (trim_gain(new) / trim_gain(old)) - 1,
+            "period": reference,
+        })
+        old_period = reference
+    return results
+
+
 def main(argv):
     if len(argv) != 3:
-        raise SystemExit("usage: vfcmeas.py conv|nl|gain|supply|startup|vref_late|recover FOLDER")
+        raise SystemExit("usage: vfcmeas.py conv|nl|gain|supply|startup|vref_late|recover|code_step FOLDER")
     kind, folder = argv[1], argv[2]
     if kind == "supply":
         freqs = {}
@@ -239,6 +309,30 @@ def main(argv):
         print(f"f_before_khz = {first / 1e3:.6g}")
         print(f"f_after_khz = {last / 1e3:.6g}")
         print(f"recover_err_pct = {error_pct(last, first):.3g}")
+    elif kind == "code_step":
+        time, (fout, vdd, trim) = read_columns(os.path.join(folder, "steps.dat"), 3)
+        high = max(vdd)
+        up = next((t for t, level in zip(time, vdd) if level >= 0.99 * high), None)
+        if up is None or high <= 0:
+            raise MeasureError("the supply never comes up")
+        rises = later_than(crossings(time, fout, high / 2, "rise"), up)
+        steps = code_steps(rises, code_stretches(time, trim, high))
+        seen, freqs = {}, {}
+        for step in steps:
+            name = f"{step['old']}_{step['new']}"
+            seen[name] = seen.get(name, 0) + 1
+            name += f"_{seen[name]}" if seen[name] > 1 else ""
+            print(f"code_step_phase_{name} = {step['phase']:.3f}")
+            print(f"code_step_settle_{name} = {step['settle']}")
+            print(f"code_step_err_pct_{name} = {100 * step['err']:.4g}")
+            print(f"code_step_gap_{name} = {step['gap']:.4f}")
+            freqs[step["new"]] = 1 / step["period"]
+        for code, freq in sorted(freqs.items()):
+            print(f"f_code{code}_khz = {freq / 1e3:.6g}")
+        print(f"code_step_settle_periods = {max(step['settle'] for step in steps)}")
+        print(f"code_step_worst_err_pct = {100 * max((step['err'] for step in steps), key=abs):.4g}")
+        print(f"code_step_gap_ratio = {max(step['gap'] for step in steps):.4f}")
+        print(f"code_step_dac_err_pct = {100 * max((step['dac'] for step in steps), key=abs):.4g}")
     elif kind == "conv":
         time, (fout, vdd) = read_columns(os.path.join(folder, "fout.dat"), 2)
         rises = later_than(crossings(time, fout, max(vdd) / 2, "rise"), SETTLE)

@@ -334,3 +334,193 @@ def test_plateau_frequency_drops_start_up_edges():
     early = m.frequency_per_plateau(time, vin, fout, 0.6, skip=2, least=2)
     assert settled[0][1] == pytest.approx(833.3e3 * 0.4, rel=2e-3)
     assert abs(early[0][1] / (833.3e3 * 0.4) - 1) > 5e-3
+
+
+def code_run(pieces, start=5e-6, tail=0.6e-6, vdd=1.2, duty=0.5, highs=None):
+    """(time, fout, vdd, trim) for a run of trim codes; pieces are (code, periods, phase): the periods of each
+    code, the first of which (after the first code's) straddles the step into it, and the step to the next code
+    at `phase` of that code's first period. A rising edge at 0.5 us, while the supply ramps over 1 us, stands for the start-up's.
+    highs maps a rising edge's number to its high time, in place of duty times the period."""
+    rises, steps, t = [start], [], start
+    for index, (code, periods, phase) in enumerate(pieces):
+        for period in periods[1:] if index else periods:
+            t += period
+            rises.append(t)
+        if index + 1 < len(pieces):
+            span = pieces[index + 1][1][0]
+            steps.append((t + phase * span, pieces[index + 1][0]))
+            t += span
+            rises.append(t)
+    end = rises[-1] + tail
+    edges = [(0.5e-6, True), (0.6e-6, False)]
+    for number, (rise, later) in enumerate(zip(rises, rises[1:] + [end + 1])):
+        high = highs.get(number) if highs and number in highs else duty * (later - rise)
+        edges += [(rise, True), (rise + high, False)]
+    codes = [(0.0, pieces[0][0])] + steps
+    eps = 1e-9
+    grid = {round(k * 0.25e-6, 12) for k in range(int(end / 0.25e-6) + 1)}
+    marks = [when for when, _ in edges] + [when for when, _ in codes[1:]]
+    grid = {g for g in grid if all(abs(g - mark) > 2 * eps for mark in marks)}
+    grid |= {mark + sign * eps for mark in marks for sign in (-1, 1)}
+    time = sorted(g for g in grid if 0 <= g <= end)
+
+    def level(when, changes, initial):
+        state = initial
+        for moment, value in changes:
+            if moment <= when:
+                state = value
+        return state
+
+    fout = [vdd if level(when, edges, False) else 0.0 for when in time]
+    trim = [level(when, codes, None) * vdd for when in time]
+    supply = [min(vdd, vdd * when / 1e-6) for when in time]
+    return time, fout, supply, trim
+
+
+def run_code_step(tmp_path, run):
+    time, fout, supply, trim = run
+    write_pairs(tmp_path / "steps.dat", time, fout, supply, trim)
+    return subprocess.run([sys.executable, SCRIPT, "code_step", str(tmp_path)], capture_output=True, text=True)
+
+
+def figures_of(done):
+    assert done.returncode == 0, done.stderr
+    return {key: float(value) for key, value in (line.split(" = ") for line in done.stdout.strip().split("\n"))}
+
+
+P32, P0, P63 = 6e-6, 6e-6 * 75 / 107, 6e-6 * 138 / 107
+
+
+def three_steps(to0=(), to32=(), to63=(), phases=(0.5, 0.5, 0.5)):
+    """Codes 32, 0, 32, 63 at the DAC's periods; each step's first whole periods off by the given fractions."""
+    def after(period, errors):
+        return [period * (1 + e) for e in errors] + [period] * (6 - len(errors))
+    return [(32, [P32] * 2, phases[0]), (0, [P0 * 1.01] + after(P0, to0), phases[1]),
+            (32, [P32] + after(P32, to32), phases[2]), (63, [P63] + after(P63, to63), 0)]
+
+
+def test_code_step_settle_known_answer(tmp_path):
+    # first whole periods: at 0 all right, at 32 one 2% long, at 63 the second still 0.8% long
+    figures = figures_of(run_code_step(tmp_path, code_run(three_steps(to32=[0.02], to63=[-0.01, 0.008]))))
+    assert figures["code_step_settle_32_0"] == 1
+    assert figures["code_step_settle_0_32"] == 2
+    assert figures["code_step_settle_32_63"] == 3
+    assert figures["code_step_settle_periods"] == 3
+    assert figures["code_step_err_pct_0_32"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["code_step_err_pct_32_63"] == pytest.approx(-1.0, abs=1e-3)
+    assert figures["code_step_worst_err_pct"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["f_code0_khz"] == pytest.approx(1e-3 / P0, rel=1e-5)
+    assert figures["f_code63_khz"] == pytest.approx(1e-3 / P63, rel=1e-5)
+    assert figures["code_step_dac_err_pct"] == pytest.approx(0, abs=1e-3)
+
+
+def test_code_step_worst_in_both_orders():
+    for to0, to63, settle, err in (([-0.03], [0.01, 0.01], 3, -3.0), ([0.01, 0.01], [-0.03], 3, -3.0),
+                                   ([0.02], [0.01, -0.006, 0.006], 4, 2.0), ([0.01, -0.006, 0.006], [0.02], 4, 2.0)):
+        time, fout, supply, trim = code_run(three_steps(to0=to0, to63=to63))
+        rises = m.later_than(m.crossings(time, fout, 0.6, "rise"), 1e-6)
+        steps = m.code_steps(rises, m.code_stretches(time, trim, 1.2))
+        assert [s["new"] for s in steps] == [0, 32, 63]
+        assert max(s["settle"] for s in steps) == settle
+        assert 100 * max((s["err"] for s in steps), key=abs) == pytest.approx(err, abs=1e-6)
+
+
+def test_code_step_tolerance_is_half_a_percent():
+    for error, settle in ((0.004, 1), (-0.004, 1), (0.006, 2), (-0.006, 2)):
+        time, fout, supply, trim = code_run(three_steps(to0=[error]))
+        rises = m.later_than(m.crossings(time, fout, 0.6, "rise"), 1e-6)
+        steps = m.code_steps(rises, m.code_stretches(time, trim, 1.2))
+        assert steps[0]["settle"] == settle
+        assert steps[0]["err"] == pytest.approx(error, abs=1e-6)
+
+
+def test_code_step_phase_either_side_of_an_edge():
+    for phase in (0.001, 0.999, 0.25):
+        time, fout, supply, trim = code_run(three_steps(phases=(phase, 0.5, 0.5)))
+        rises = m.later_than(m.crossings(time, fout, 0.6, "rise"), 1e-6)
+        steps = m.code_steps(rises, m.code_stretches(time, trim, 1.2))
+        # the step period is P0 * 1.01 and its phase is counted in old periods
+        assert steps[0]["phase"] == pytest.approx(phase * P0 * 1.01 / P32, abs=1e-3)
+        assert steps[0]["settle"] == 1
+        assert steps[0]["gap"] == pytest.approx(P0 * 1.01 / P32, rel=1e-4)
+
+
+def test_code_step_counts_rising_edges_not_falling(tmp_path):
+    # the first high time after the step to 0 is 0.3 us longer and its low time shorter: rise to rise is right
+    # rises: the start, two at code 32, the step period's end, where the first whole period at code 0 starts
+    run = code_run(three_steps(), highs={3: P0 / 2 + 0.3e-6})
+    figures = figures_of(run_code_step(tmp_path, run))
+    assert figures["code_step_settle_32_0"] == 1
+    assert figures["code_step_err_pct_32_0"] == pytest.approx(0, abs=1e-3)
+    time, fout, supply, trim = run
+    falls = m.later_than(m.crossings(time, fout, 0.6, "fall"), 1e-6)
+    # fall to fall, the step period's fall (at the step) to the long high's and on to the next are both off
+    assert m.code_steps(falls, m.code_stretches(time, trim, 1.2))[0]["settle"] == 3
+
+
+def test_code_step_dac_error_worst_in_both_orders():
+    for e0, e63, worst in ((0.02, -0.03, -0.03), (-0.03, 0.02, 1 / 0.97 - 1)):
+        pieces = three_steps()
+        pieces[1] = (0, [P0 * 1.01] + [P0 * (1 + e0)] * 6, 0.5)
+        pieces[3] = (63, [P63] + [P63 * (1 + e63)] * 6, 0)
+        time, fout, supply, trim = code_run(pieces)
+        rises = m.later_than(m.crossings(time, fout, 0.6, "rise"), 1e-6)
+        steps = m.code_steps(rises, m.code_stretches(time, trim, 1.2))
+        assert [s["dac"] for s in steps] == pytest.approx([e0, 1 / (1 + e0) - 1, e63], abs=1e-6)
+        assert max((s["dac"] for s in steps), key=abs) == pytest.approx(worst, abs=1e-6)
+
+
+def test_code_step_sees_a_lost_cycle_and_a_code_that_did_not_take(tmp_path):
+    pieces = three_steps()
+    # a cycle lost at the step to 63: its step period is a whole old period longer
+    pieces[3] = (63, [P32 + P63] + [P63] * 6, 0)
+    figures = figures_of(run_code_step(tmp_path, code_run(pieces)))
+    assert figures["code_step_gap_32_63"] == pytest.approx((P32 + P63) / P63, rel=1e-4)
+    assert figures["code_step_gap_ratio"] == pytest.approx((P32 + P63) / P63, rel=1e-4)
+    # code 0 that did not take: the period stays that of code 32
+    pieces = three_steps()
+    pieces[1] = (0, [P32] * 7, 0.5)
+    figures = figures_of(run_code_step(tmp_path, code_run(pieces)))
+    assert figures["code_step_dac_err_pct"] == pytest.approx(100 * (107 / 75 - 1), abs=1e-2)
+    assert figures["f_code0_khz"] == pytest.approx(1e-3 / P32, rel=1e-5)
+
+
+def test_code_step_fails_on_a_stuck_output(tmp_path):
+    pieces = three_steps()
+    # the output stops two periods after the step to 63
+    pieces[3] = (63, [P63] * 2, 0)
+    done = run_code_step(tmp_path, code_run(pieces, tail=30e-6))
+    assert done.returncode != 0
+    assert "code_step_settle_periods" not in done.stdout
+    assert "whole periods after the step 32 to 63" in done.stderr
+
+
+def test_code_step_fails_on_garbled_or_missing_input(tmp_path):
+    done = subprocess.run([sys.executable, SCRIPT, "code_step", str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode != 0 and "no such file" in done.stderr
+    time, fout, supply, trim = code_run(three_steps())
+    half = [level + 0.5 * 1.2 if level > 0 else level for level in trim]
+    done = run_code_step(tmp_path, (time, fout, supply, half))
+    assert done.returncode != 0 and "not a code" in done.stderr
+    done = run_code_step(tmp_path, (time, fout, supply, [32 * 1.2] * len(time)))
+    assert done.returncode != 0 and "never steps" in done.stderr
+    write_pairs(tmp_path / "steps.dat", time, fout, supply)
+    done = subprocess.run([sys.executable, SCRIPT, "code_step", str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode != 0 and "columns" in done.stderr
+
+
+def test_code_step_needs_a_period_before_the_first_step():
+    time, fout, supply, trim = code_run([(32, [], 0.5)] + three_steps()[1:])
+    rises = m.later_than(m.crossings(time, fout, 0.6, "rise"), 1e-6)
+    with pytest.raises(m.MeasureError):
+        m.code_steps(rises, m.code_stretches(time, trim, 1.2))
+
+
+def test_code_step_names_a_repeated_step_apart(tmp_path):
+    pieces = [(32, [P32] * 2, 0.5), (0, [P0] * 6, 0.5), (32, [P32] * 6, 0.5), (0, [P0] * 6, 0.5),
+              (32, [P32] * 6, 0.5), (0, [P0, P0 * 1.02] + [P0] * 5, 0)]
+    figures = figures_of(run_code_step(tmp_path, code_run(pieces)))
+    assert [key for key in figures if key.startswith("code_step_settle_32_0")] == [
+        "code_step_settle_32_0", "code_step_settle_32_0_2", "code_step_settle_32_0_3"]
+    assert figures["code_step_settle_32_0_3"] == 2
+    assert figures["code_step_settle_32_0"] == 1

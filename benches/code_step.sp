@@ -1,0 +1,32 @@
+* code_step: trim code stepped while converting at 200 mV: 32 to 0, back to 32, then to 63
+* periods at tt: 6.11 us at code 32, 4.35 us at 0, 7.81 us at 63; first rising edges 17.5 and 23.6 us.
+* 32 to 0 at 0.42 of a period, near the end of the charge: V_H falls below the timing node, so the
+* comparator must decide at once. 0 to 32 and 32 to 63 at 0.9, late in the discharge: the DAC's
+* switching kick on VLR has the least time to settle before the next charge starts.
+* Each code holds at least five whole periods after its step (scripts/vfcmeas.py code_step).
+
+.include pins.inc
+.param vin=0.2
+.param tc0=26.13u tc32=54.5u tc63=91.1u
+
+vdd vdd 0 pwl(0 0 1u {vdd})
+vvin vin_s 0 {vin}
+
+* code 32 to tc0, code 0 to tc32, code 32 to tc63, code 63 after; 10 ns edges
+vt5 t5 0 pwl(0 {vdd} {tc0} {vdd} {tc0+10n} 0 {tc32} 0 {tc32+10n} {vdd})
+vt4 t4 0 pwl(0 0 {tc63} 0 {tc63+10n} {vdd})
+vt3 t3 0 pwl(0 0 {tc63} 0 {tc63+10n} {vdd})
+vt2 t2 0 pwl(0 0 {tc63} 0 {tc63+10n} {vdd})
+vt1 t1 0 pwl(0 0 {tc63} 0 {tc63+10n} {vdd})
+vt0 t0 0 pwl(0 0 {tc63} 0 {tc63+10n} {vdd})
+
+.control
+save v(fout) v(vdd) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+* the sixth rising edge at code 63 comes at 131.0 us at tt
+tran 50n 134u
+* the pins weighted by their bits: the code times the pins' high level
+let trim = 32*v(t5) + 16*v(t4) + 8*v(t3) + 4*v(t2) + 2*v(t1) + v(t0)
+wrdata steps.dat v(fout) v(vdd) trim
+.endc
+
+.end
