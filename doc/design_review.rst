@@ -4,9 +4,9 @@ Design review
 Each serious finding of the plan's review (DR-1 to DR-8), of the second reading of the plan
 (R2-1 to R2-5) and of the review of the first landed design (R3-1 to R3-10) is listed with its
 failing case, severity, fix or reason for none, and the test or run that covers it with its
-result now. Figures are from the schematic; runs named signoff sim were run once outside CI,
-and rows of the sign-off run are run by CI. Runs at the crossings used a scratch copy of the
-named bench with the kit's corner libraries set by hand.
+result now. Figures are from the schematic unless marked extracted; runs named signoff sim were
+run once outside CI, and rows of the sign-off runs are run by CI. The crossings are the corners
+of signoff/crossings.toml (X-1, X-2).
 
 .. list-table::
    :header-rows: 1
@@ -87,13 +87,18 @@ named bench with the kit's corner libraries set by hand.
    * - R2-4
      - A part beyond the trim range ends with the fail bit clear.
      - serious
-     - Trim controller not built.
-     - pending trim-logic.
+     - rtl/pievfc_trim.sv sets FAIL on any timeout or counter saturation during the search, and when
+       the chosen code's count is more than 46 from 3072.
+     - row logic_bench (trim_rtl, Icarus on the model's hand-set tt, ss and ff plants): cases
+       beyond_slow_end, beyond_fast_end, edge_slow/fast_inside/outside (43 and 50 counts from 3072),
+       fout_stuck_low/high, fout_stops_in_search; failures = 0 of 31 cases.
    * - R2-5
      - Stored code never reaches the DAC with CLK held.
      - serious
-     - Trim controller not built.
-     - pending trim-logic.
+     - TRIM is a multiplexer after a flop with asynchronous reset: it follows CODE_IN combinationally
+       until a search ends; the reset's release is synchronised.
+     - row logic_reset (three controllers: CLK held low, held high, running; every output sampled,
+       none X or Z): unknown_outputs = 0; logic_bench case clk_held_reset at each plant.
    * - R3-1
      - ff, 85 C: V_L - IDIS was 0.114 V at 400 mV and 7 mV at 25 mV (IDIS rises 0.1 V as I_T falls
        16:1); MR fed about 20 nA into VC while charging. ff with slow passives, 1.32 V: 0.099 V.
@@ -103,8 +108,7 @@ named bench with the kit's corner libraries set by hand.
        Reverse conduction of MR while charging scales as exp(-(V_L - IDIS)/nVt), so the same row
        bounds it.
      - row discharge_headroom at 25 and 400 mV: worst 0.166 V (ff, 25 mV); tt 0.195, ss 0.215
-       (schematic). Crossings (scratch copy of wincomp_margin, schematic): ff 1.08 V 85 C 0.174 V, ff
-       with slow passives 1.08 V 85 C 0.168 V, ss with fast passives 0.217 V.
+       (schematic). Crossings (signoff/crossings.toml): worst 0.160 V at ff_slow_rc, 25 mV.
    * - R3-2
      - ss, 1.08 V, code 63: MPOC had 77 mV of V_SD at V_H = 0.88 V; the NMOS pair 46 to 55 mV at its
        decision.
@@ -112,8 +116,8 @@ named bench with the kit's corner libraries set by hand.
      - Window 0.2 V at code 32 (R_TH 4 units), C_T 4.29 pF, V_H at code 63 is 0.71 V; charge mirror
        48u/12u with 32u/4u cascodes; VBP diode 0.5u/14u.
      - row saturation_margin: met at tt (0.053 V) and ss (0.057 V); missed at ff, 0.008 V at 25 mV
-       (MND) and 0.049 V at 400 mV (sinks), pending; crossings: -0.041 V at ff 1.08 V 85 C, 0.047 V at
-       ss with fast passives.
+       (MND), 0.042 V (MR, 25 mV) and 0.049 V at 400 mV (sinks), pending after three attempts
+       (doc/failures.md); crossings (signoff/crossings.toml): -0.041 V at ff_low_hot.
    * - R3-3
      - ff, 25 mV: OTA output device out of saturation with the gate at 0.18 V; loop gain 29 dB, VIN -
        FB = -1.1 to -1.5 mV.
@@ -121,15 +125,16 @@ named bench with the kit's corner libraries set by hand.
      - Three output-stage changes tried (doc/failures.md); none beat the cascoded branch at ff. Kept,
        and listed.
      - row vtoi_loop_gain (vtoi_dc, dc loop gain from the error's slope): 47.6 dB tt, 52.1 ss, 28.3
-       ff, pending; crossings 28.5 dB (ff 1.08 V 85 C), 26.2 dB (ff, slow passives), 51.4 dB (ss, fast
-       passives).
+       ff, pending; crossings (signoff/crossings.toml) 28.5 dB (ff_low_hot), 26.1 dB (ff_slow_rc),
+       51.4 dB (ss_fast_rc).
    * - R3-4
      - The delay bench used ideal sources and printed only the mean at code 32.
      - serious
      - wincomp_delay runs the whole converter at 400 mV and prints each edge at codes 0, 32 and 63 and
        the worst code.
-     - wincomp_delay; extracted in signoff/wincomp.toml once the layout matches (pending wincomp-
-       config).
+     - row delay in signoff/wincomp.toml on the extracted core: 29.5 / 35.5 / 21.0 ns (tt / ss /
+       ff; worst edge 37.3 ns, ss, code 63); the first drawn core gave 47.4 / 55.5 / 37.0 ns
+       (doc/failures.md). Every row of signoff/pievfc.toml simulates the extracted core.
    * - R3-5
      - loops.sp drove the mirror's VBN from thgen; the mirror's local loop had no stability figure.
      - serious
@@ -162,7 +167,73 @@ named bench with the kit's corner libraries set by hand.
      - serious
      - Drift samples -20, 0, 27, 50 and 85 C.
      - drift row in the sign-off run; tests/test_vfcmeas.py (five-point bow).
-
-Not run yet: the gain bench's 30 samples at ss and ff, the trim of the two extreme samples,
-a trim code change while converting, and the crossings of the benches other than wincomp_margin,
-vtoi_dc and conv (pending rows matching, limit-runs and crossings).
+   * - M-1
+     - Matching away from tt, and whether a mismatched part still trims.
+     - serious
+     - None needed: the spread meets the gain_sigma bar at every corner, and the extreme parts trim
+       inside +-1.5%.
+     - ``signoff sim signoff/pievfc.toml gain --corner ss|ff|tt --samples 30 --schematic`` (outside
+       CI, seeds 1 to 30): sigma/mean 0.0387 at ss (mean 656.1 kHz/V), 0.0372 at ff (983.6 kHz/V),
+       0.0374 at tt (795.8 kHz/V); the least trim reach (trim_margin_pct) 2.35% at ss and 2.00% at
+       ff, both sample 1. The two tt samples farthest from the mean, trimmed by scripts/trim.py with
+       that sample's mismatch header (seed 1: 730.8 kHz/V, code 22, -0.30%; seed 16: 854.9 kHz/V,
+       code 38, -0.28%); the gain deck rerun with the same header reproduced each sample's gain to
+       every printed digit. Schematic.
+   * - L-1
+     - A trim code change while converting: the comparator must recover from VC outside the new
+       window, with no lost or stuck state.
+     - serious
+     - None needed: every step settles by the second whole period. An upward step late in the
+       discharge makes the first whole period 1.2 to 2.9% long. The DAC's switching kicks VLR by 20
+       to 30 mV, and the kick decays over 1 to 2 us.
+     - rows code_step_settle (at most 2 periods) and code_step_gap (at most 1.25) at tt, bench
+       code_step (32 to 0 at 0.42 of a period, 0 to 32 and 32 to 63 at 0.9, 200 mV): 2 periods,
+       gap 0.858, worst first-period error +1.47% (tt). Once outside CI with the steps moved to the
+       same phases: ss 2 periods (+1.17%), ff 2 periods (+1.60%); with steps near mid-period every
+       corner settles in 1. Schematic.
+   * - L-2
+     - The limits of use: VIN above the range, and codes 0 and 63 at ss and ff.
+     - minor
+     - None needed: f stays monotonic to 0.6 V; at ss the V-to-I loop compresses above 0.5 V (its
+       follower gate meets the ota's high output limit), outside the 25 to 400 mV range.
+     - ``signoff sim signoff/pievfc.toml conv --corner ss|ff --at vin=0.4,0.5,0.6`` (outside CI):
+       ss 263.3 / 303.9 / 305.8 kHz, ff 396.7 / 491.1 / 583.8 kHz; ``--at code=0,63``: ss 188.9 kHz
+       at code 0 (code 63: the conv window holds only 3 edges at that frequency, so the post stops;
+       code_step measured 105.2 kHz there), ff 286.6 / 159.4 kHz; duty 49.0 to 49.4% throughout.
+       Schematic.
+   * - X-1
+     - The crossings of the ranges that the three corners leave out: ff_low_hot (ff, 1.08 V, 85 C,
+       fast passives), ss_fast_rc (ss, 1.08 V, -20 C, fast passives) and ff_slow_rc (ff, 1.32 V,
+       85 C, slow passives); slow and cold is the ss corner itself.
+     - serious
+     - The block rows that bear on headroom, loop gain, stability and delay run at these three
+       corners in CI (signoff/crossings.toml, the project's own rows). Three miss and are listed in
+       signoff/pending: saturation_margin and vtoi_loop_gain have the same causes as at ff (three
+       attempts each, doc/failures.md), and vtoi_headroom_high is short where a fast R_T meets slow
+       transistors.
+     - ``signoff run signoff/crossings.toml`` (CI, schematic): discharge_headroom worst 0.160 V
+       (ff_slow_rc, 25 mV); saturation_margin -0.041 V (ff_low_hot, 25 mV), missed; vtoi_gate_low
+       0.169 V (ff_slow_rc); vtoi_headroom_high 0.131 V (ss_fast_rc), missed; vtoi_loop_gain 28.5 /
+       51.4 / 26.1 dB, missed at both ff crossings; V-to-I phase margin at least 75.2 deg, reference
+       loop at least 71.4 deg; mirror loop peaking 0 dB; decision delay 23.4 to 29.2 ns (schematic
+       wincomp).
+   * - X-2
+     - The other block benches at the same crossings, once, to see whether a block stops working.
+     - serious
+     - None needed, except in the two benches that failed, see below. The blocks work at every
+       crossing. At ff and 85 C the discharge runs fast at 25 mV, because the 8u/8u sinks conduct
+       28 nA each at V_GS = 0. mirror_dc then reads IDIS/I_T = 2.51 with VC held at 0.4 V, and
+       wincomp_osc gives a duty of 54 to 56% at 25 mV. The nl row, at the ff corner, holds this.
+     - ``signoff sim`` with signoff/crossings.toml's corners and the bench named (outside CI,
+       schematic), for ff_low_hot / ss_fast_rc / ff_slow_rc. ota_ac: dc gain at 25 mV 39.9 / 60.8 /
+       37.0 dB, unity-gain 303 / 401 / 231 kHz. thgen_dc: dV at code 32 0.2004 / 0.1998 / 0.2010 V,
+       k(0) 0.701 and k(63) 1.289 at all three; bias currents 276 / 274 / 234 nA. vtoi_loop: phase
+       margin 89.0 and 75.2 / 84.5 and 83.4 / 89.5 and 75.9 deg at 25 and 400 mV. thgen_loop: 72.5 /
+       71.4 / 76.1 deg. vtoi_rt: 593 / 593 / 741 kOhm. thgen_startup: reference up 2.6 / 4.2 / 3.7 us
+       after a 1 us ramp and 11.3 / 10.7 / 11.2 us after a late VREF, with the start-up branch off
+       after it (under 0.01 pA). conv at 200 mV, code 32: 203.7 / 203.2 / 135.6 kHz, duty 49.1 to 49.4%.
+       wincomp_osc: 396.9 / 395.5 / 264.5 kHz at 400 mV and 30.1 / 26.6 / 21.0 kHz at 25 mV. This
+       bench first stopped at every crossing on a measurement that found its own start edge again; it
+       now counts edges from each level's start. mirror_dc at ss_fast_rc: ngspice found no DC
+       operating point with VC held (node gr of the reference loop), so that bench gives no figure
+       there; the transient start-up at that crossing works (thgen_startup above).

@@ -157,7 +157,7 @@ A VBP that tracked I_T (a diode fed I_T/4 from the sink gate) was tried for the 
 dropped: the narrow diode left weak inversion at the top of the range, so MPO lost margin at 25 mV
 instead of gaining it.
 
-## Saturation margins still short at ff (first attempt)
+## Saturation margins still short at ff (three attempts)
 
 The new saturation_margin row (|VDS| - vdss >= 50 mV for every device that sets a timing current)
 misses at ff: the reference sink MND has 8 mV at 25 mV and the sinks 49 mV at 400 mV (wincomp_margin,
@@ -165,6 +165,27 @@ schematic). MND's V_DS is set by the replica cascode MNDC, whose drain ND is onl
 above the sink gate; at 25 mV and 85 C that is too little and MNDC goes linear. A longer follower
 (0.3u/30u) raised ND at the low end but drives MP3C linear at ss, 400 mV. The row stays in
 signoff/pending.
+
+Second attempt: a weaker follower, MNF 0.15u/60u, raises ND by about 56 mV. MND's margin at ff,
+25 mV rises to 0.056 V, but ND is then too high for the charge mirror's third leg at 400 mV: MP3 has
+-0.063 V at ss and -0.030 V at tt (wincomp_margin at tt, ss and ff, 25 and 400 mV, schematic).
+Reverted. The cause of the low ND at ff is the sink devices themselves. An lv NMOS of 8u/8u
+conducts 28 nA at V_GS = 0 at ff, 85 C (a DC sweep of the device alone), so at 25 mV (I_T = 35 nA)
+the sink gate NG sits near 20 mV. ND, one follower V_GS above it, is then 0.14 V. The follower's
+current follows I_T (MNK is a diode on NG), so its V_GS grows by about 100 mV over the range,
+and ND can not be both high enough at 25 mV, ff and low enough at 400 mV, ss.
+
+Third attempt: bias the follower with a fixed current in place of the diode MNK. This was an
+ideal 50 nA or 100 nA sink at NG, in copies of the wincomp_margin deck, outside the repository.
+MND is then saturated at every corner (worst 0.058 V at ss, 400 mV; tt and ss rows are kept).
+But ff still misses: the steering device MR has 0.039 V at 25 mV, and the sinks have 0.049 V at
+400 mV. No real device can stand in for the ideal sink either, because a current sink at NG would
+need about 0.1 V of V_DS where NG is 20 mV. MR and the sinks share the 0.45 V under V_L. IDIS is
+VR less MR's V_GS at 2 I_T, and it falls by 93 mV from 25 to 400 mV. The two 50 mV margins
+leave room for only 83 mV. Wider sinks would have a lower vdss, but would leak more than 2 I_T at
+V_GS = 0 at 25 mV, ff. The row stays in signoff/pending with its figures after these three
+attempts. A way out is a sink device of higher threshold (thick-oxide) with the same area. It was
+not tried, because its matching would risk the gain_sigma row (0.037 against 0.04).
 
 ## V-to-I loop gain at 25 mV, ff (three attempts)
 
@@ -180,3 +201,26 @@ the largest VGS of the sizes tried (0.18 V against 0.11 to 0.15 V for shorter or
 The cascoded ota is kept. The row vtoi_loop_gain stays in signoff/pending with 28.3 dB. The loop's
 own error at 25 mV is -1.35 mV there, nearly a straight line in VIN (it bows I_T by 0.07% FS), so it
 mostly moves gain and offset, which the trim takes out.
+
+## Trim controller's clock tree over the fanout limit (flow, first run)
+
+With CTS_BUF_DISTANCE = 100 on the 118 um core, the clock root buffer drove all 16 leaf buffers,
+against the kit Liberty's fanout limit of 8. Fix: CTS_BUF_DISTANCE = 50 (flow/config.mk), which adds
+a tree level (depth 3, no fanout violation). trim_flow: setup slack 4.64 ns, hold 0.096 ns, no
+routing violation.
+
+## Decision delay on the first drawn core (47 ns at tt, 56 at ss)
+
+The first layout of wincomp gave 47.4 / 55.5 / 37.0 ns (tt / ss / ff) on its extracted netlist
+against 20 to 40 ns (the schematic gave 31.0 at tt). Removing the extracted wire capacitance of one
+net at a time (copies of the wincomp_delay deck, tt) showed the decision node y as the cause: it
+carried only 4 fF, but 0.82 fF of it coupled y to yb, its own inverted copy, which the inverter's
+gain multiplies; yb (16 fF) and the folded nodes nd, nu, n1b (12 to 18 fF each) added the rest.
+Fix, in two steps. The layout was re-placed so that y runs alone in a short channel between the
+MPUK and MNDKC drains with MI1 beside them (y 2.0 fF, y-yb 0.08 fF, yb 5.1 fF, nd 6.5 fF), which
+gave 33.4 / 39.7 / 24.3 ns: inside the row, but 0.3 ns from it at ss, where the down edge (45.6 ns,
+the PMOS stage at V_L) was the slow one. The PMOS stage's tail MTP then went from 1u/2u to 1.5u/2u
+(1.5 times the PMOS stage's current while discharging, about 0.1 uW): 29.5 / 35.5 / 21.0 ns with
+the edges balanced at tt (29.8 up, 29.2 down). A shorter MI1 (L = 0.13 um) was also tried; it made
+the up edge at ff 20 ns and the mean 20.8 ns, too near the row's lower limit, and was not kept.
+
