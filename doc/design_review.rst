@@ -55,8 +55,10 @@ of signoff/crossings.toml (X-1, X-2).
    * - DR-6
      - Trim measurement unbounded.
      - serious
-     - Saturating counter, timeout, fail bit.
-     - trim_rtl: not built (pending trim-logic).
+     - rtl/pievfc_trim.sv: 13-bit saturating counter (8191), a 16384-cycle timeout a measurement,
+       both counted as too slow; TRIM_DONE always rises; FAIL follows the code on CODE_SO.
+     - bench trim_rtl outside the sign-off run (pending logic_bench): cases fout_stuck_low/high,
+       f120k_at_code32, saturating_57k_at_code0, settling and mid-period starts; failures = 0.
    * - DR-7
      - Start-up row had no time origin.
      - serious
@@ -89,7 +91,7 @@ of signoff/crossings.toml (X-1, X-2).
      - serious
      - rtl/pievfc_trim.sv sets FAIL on any timeout or counter saturation during the search, and when
        the chosen code's count is more than 46 from 3072.
-     - row logic_bench (trim_rtl, Icarus on the model's hand-set tt, ss and ff plants): cases
+     - bench trim_rtl, run outside the sign-off run (Icarus on hand-set tt, ss and ff plants): cases
        beyond_slow_end, beyond_fast_end, edge_slow/fast_inside/outside (43 and 50 counts from 3072),
        fout_stuck_low/high, fout_stops_in_search; failures = 0 of 31 cases.
    * - R2-5
@@ -97,7 +99,7 @@ of signoff/crossings.toml (X-1, X-2).
      - serious
      - TRIM is a multiplexer after a flop with asynchronous reset: it follows CODE_IN combinationally
        until a search ends; the reset's release is synchronised.
-     - row logic_reset (three controllers: CLK held low, held high, running; every output sampled,
+     - reset test of trim_rtl, outside the sign-off run (three controllers: CLK held low, held high, running; every output sampled,
        none X or Z): unknown_outputs = 0; logic_bench case clk_held_reset at each plant.
    * - R3-1
      - ff, 85 C: V_L - IDIS was 0.114 V at 400 mV and 7 mV at 25 mV (IDIS rises 0.1 V as I_T falls
