@@ -51,7 +51,8 @@ of signoff/crossings.toml (X-1, X-2).
      - Model can not meet 0.5%.
      - serious
      - Terms measured as used, at each corner.
-     - model_agreement: not built (pending model).
+     - row model_agreement (bench model: block benches at the run's corner, model in Icarus, whole
+       converter at 200 mV, code 32); fault model_no_delay must fail it. Figures in the sign-off run.
    * - DR-6
      - Trim measurement unbounded.
      - serious
