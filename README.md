@@ -112,25 +112,34 @@ On a fresh machine:
     make sim       # whole converter at CORNER=tt, VIN=0.2: frequency, duty and supply power
     make test      # own measurement tests, then the sign-off run
 
-`make sim CORNER=ss VIN=0.3` picks another corner and input. `make sweep` and `make trim` stop
-with a message until the model exists. layout/wincomp.py draws the core with the kit's PCells
-(KLayout) and layout/plot.py renders doc/wincomp_layout.png; the layout does not yet match the
-final schematic, so signoff/wincomp.toml is not run in CI and `make core-lvs` still stops.
-scripts/layout_rules.py measures LU.b and the wide-metal spacing on a GDS; its tests run in
-`make unit`.
+`make sim CORNER=ss VIN=0.3` picks another corner and input. `make sweep CORNER=ff` runs the
+real-number model (model/pievfc_model.sv, parameters from block benches at that corner) over 25 to
+400 mV and -20 to 85 C and writes build/sweep/; `make trim` still stops, since the trim bench finds
+its code from the DAC equation and not yet with the trim controller on the model.
+layout/wincomp.py draws the core with the kit's PCells (KLayout), `make core-lvs` runs its DRC and
+LVS, and layout/plot.py renders doc/wincomp_layout.png. scripts/layout_rules.py measures LU.b and
+the wide-metal spacing on a GDS; its tests run in `make unit`. rtl/pievfc_trim.sv is the trim
+controller (ports as in the plan, no addition); flow/ takes it through the stock OpenROAD flow
+(ihp-sg13g2), and benches/rtl/ holds its self-checking Icarus benches.
 
 The project needs the machine's `signoff` command, which runs every bench of
-signoff/pievfc.toml at the three corners and judges each figure against the locked limits. Only a
+signoff/pievfc.toml at the three corners and judges each figure against the locked limits;
+signoff/wincomp.toml judges the drawn core (DRC, LVS, its delay row on the extracted netlist) and
+signoff/crossings.toml the block rows at the crossings of the supply, temperature and process
+ranges. Only a
 run whose last line is SIGNOFF PASS is signed off. A figure not yet met, and every part not built
 yet, stands in signoff/pending, which `make signoff` prints before the run.
 
-A whole CI run (`.ci/run`: netlisting, drawing the core, the unit tests, the core's sign-off run
-and the converter's sign-off run with its planted fault) took 786 s on 8 cores and 4,637
-core-seconds (user and system time of all children, which `.ci/run` prints at its end), against a
-budget of 9,000 core-seconds; both configurations ended SIGNOFF OPEN, every row not in
-signoff/pending met. The figures in Results come from the run before it, which differed only in
-the vin_zero window (45 us at zero; the edges row is from the later run) and did not run the core's
-configuration (the delay and DRC/LVS rows are from the later run).
+The last clean-clone `.ci/run` (netlisting, drawing the core, the unit tests, and the sign-off
+runs of signoff/wincomp.toml, signoff/crossings.toml and signoff/pievfc.toml with their planted
+faults) took 1,137 s on 8 cores and 6,617 core-seconds (user and system time of all children, which
+`.ci/run` prints at its end), against a budget of 9,000. wincomp ended SIGNOFF PASS (delay 29.5 /
+35.5 / 21.0 ns on the extracted core), crossings SIGNOFF OPEN, and pievfc SIGNOFF FAIL on three
+items not then in signoff/pending: discharge_headroom at ff, 25 mV (0.149985 V against 0.15 V on
+the extracted core), model_agreement (no value at ss: the model bench's DC deck found no operating
+point on the extracted core) and so its fault model_no_delay. Those three now stand in
+signoff/pending; the run was not repeated after that change. The Results table below is from the
+run before this one, on the schematic core, and has not been redrawn from this run.
 
 Where the plan named a package the machine serves, it is used as named; xschem, ngspice and
 signoff come with the machine, and pytest and matplotlib (for the plot only) come from PyPI.
