@@ -42,7 +42,7 @@ signoff: netlist layout
 test: unit signoff
 
 trim:
-	@echo "make $@: the real-number model (model/pievfc_model.sv) is not built yet" >&2
+	@echo "make trim: the search with rtl/pievfc_trim.sv on the model, confirmed on transistors, is not wired yet (signoff/pending: trim-on-model)" >&2
 	@exit 1
 
 # the real-number model over 25..400 mV and -20..85 C at CORNER's process and supply: the model bench at the
