@@ -63,29 +63,8 @@ TIMEOUT = 1800
 # reading ngspice output
 
 def read_pairs(path, count):
-    """An ngspice wrdata file of `count` vectors: (x, [column, ...]); x may restart (nested dc sweeps)."""
-    if not os.path.exists(path):
-        raise MeasureError(f"{path}: no such file")
-    xs, columns = [], [[] for _ in range(count)]
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != 2 * count:
-                raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {2 * count}")
-            try:
-                values = [float(word) for word in words]
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number") from None
-            if any(not math.isfinite(value) for value in values):
-                raise MeasureError(f"{path}:{number}: not finite")
-            xs.append(values[0])
-            for index in range(count):
-                columns[index].append(values[2 * index + 1])
-    if not xs:
-        raise MeasureError(f"{path}: empty")
-    return xs, columns
+    """An ngspice wrdata file of `count` vectors from a dc sweep: (x, [column, ...]); x may restart."""
+    return vfcmeas.read_columns(path, count, sweep=True)
 
 
 # ---------------------------------------------------------------------------------------------------------
@@ -271,22 +250,26 @@ def dc_terms(folder, log):
     count = len(DC_INPUTS)
     terms = {"r_t": r_t, "v_l": v_l}
     for name, holds, sign in (("up", DC_HOLDS_UP, 1), ("dn", DC_HOLDS_DN, -1)):
-        inputs, (vc, current, vsr, verr, vhr, vlr) = read_pairs(os.path.join(folder, f"model_dc_{name}.dat"), 6)
-        if len(inputs) != len(holds) * count:
-            raise MeasureError(f"model_dc_{name}.dat: {len(inputs)} points, expected {len(holds) * count}")
-        for index, x in enumerate(inputs):
-            if abs(x - DC_INPUTS[index % count]) > 1e-6:
-                raise MeasureError(f"model_dc_{name}.dat: point {index} is at {x:g} V")
+        # the hold is the inner sweep, the input the outer (rising while charging, falling while
+        # discharging): point = input index * len(holds) + hold index
+        inputs = DC_INPUTS if sign > 0 else DC_INPUTS[::-1]
+        _, (vc, current, vsr, verr, vhr, vlr, vin) = read_pairs(os.path.join(folder, f"model_dc_{name}.dat"), 7)
+        if len(vin) != len(holds) * count:
+            raise MeasureError(f"model_dc_{name}.dat: {len(vin)} points, expected {len(holds) * count}")
+        for index, x in enumerate(vin):
+            if abs(x - inputs[index // len(holds)]) > 1e-4:
+                raise MeasureError(f"model_dc_{name}.dat: point {index} is at {x:g} V in")
             if sign * vsr[index] < 0.1:
                 raise MeasureError(f"model_dc_{name}.dat: the comparator is not "
                                    f"{'charging' if sign > 0 else 'discharging'} at point {index}")
-            expect = v_l + holds[index // count] * window
+            expect = v_l + holds[index % len(holds)] * window
             if abs(vc[index] - expect) > 1e-3 * window:
                 raise MeasureError(f"model_dc_{name}.dat: the node is at {vc[index]:.4g} V, not {expect:.4g} V")
 
         def at(hold, column):
-            first = holds.index(hold) * count
-            return column[first:first + count]
+            """One hold's points in the order of DC_INPUTS."""
+            points = column[holds.index(hold)::len(holds)]
+            return points if sign > 0 else points[::-1]
 
         terms[f"i_{name}"] = [sign * i for i in at(0.5, current)]
         terms[f"i_{name}_lo"] = [sign * i for i in at(0.1, current)]
@@ -534,9 +517,7 @@ def parse_model_output(returncode, text, code, points):
 def transistor_f200(folder, header, netlist):
     """The whole converter at 200 mV, code 32: the conv bench, measured as its post script does."""
     ngspice(folder, "conv", header, netlist, os.path.join(ROOT, "benches", "conv.sp"))
-    time, (fout, vdd) = vfcmeas.read_columns(os.path.join(folder, "fout.dat"), 2)
-    rises = vfcmeas.later_than(vfcmeas.crossings(time, fout, max(vdd) / 2, "rise"), vfcmeas.SETTLE)
-    return vfcmeas.frequency(rises, skip=0, least=3)
+    return vfcmeas.conv_frequency(os.path.join(folder, "fout.dat"))
 
 
 def error_pct(model, spice):

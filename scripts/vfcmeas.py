@@ -9,8 +9,10 @@ class MeasureError(Exception):
     pass
 
 
-def read_columns(path, count):
-    """Read an ngspice wrdata file: pairs of (time, value) columns, the time repeated for each vector."""
+def read_columns(path, count, sweep=False):
+    """Read an ngspice wrdata file: pairs of (x, value) columns, x repeated for each vector; returns
+    (x, [column, ...]). A transient's time must not run backwards and needs three rows; a dc sweep's
+    x may restart (nested sweeps) and one row will do."""
     if not os.path.exists(path):
         raise MeasureError(f"{path}: no such file")
     rows = []
@@ -22,13 +24,16 @@ def read_columns(path, count):
             if len(words) != 2 * count:
                 raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {2 * count}")
             try:
-                rows.append([float(word) for word in words[1::2]] + [float(words[0])])
+                row = [float(word) for word in words[1::2]] + [float(words[0])]
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number") from None
-    if len(rows) < 3:
+            if any(not math.isfinite(value) for value in row):
+                raise MeasureError(f"{path}:{number}: not finite")
+            rows.append(row)
+    if len(rows) < (1 if sweep else 3):
         raise MeasureError(f"{path}: {len(rows)} rows")
     time = [row[-1] for row in rows]
-    if any(later < earlier for earlier, later in zip(time, time[1:])):
+    if not sweep and any(later < earlier for earlier, later in zip(time, time[1:])):
         raise MeasureError(f"{path}: time runs backwards")
     return time, [[row[index] for row in rows] for index in range(count)]
 
@@ -276,6 +281,24 @@ def code_steps(rises, stretches, tolerance=0.005, judged=3, steady=2):
     return results
 
 
+def conv_frequency(path):
+    """Frequency after start-up of a conv-bench waveform file (fout, vdd): every whole period after SETTLE."""
+    time, (fout, vdd) = read_columns(path, 2)
+    rises = later_than(crossings(time, fout, max(vdd) / 2, "rise"), SETTLE)
+    return frequency(rises, skip=0, least=3)
+
+
+def code_step_run(path):
+    """The steps of a code_step waveform file (fout, vdd, trim pin), as code_steps finds them."""
+    time, (fout, vdd, trim) = read_columns(path, 3)
+    high = max(vdd)
+    up = next((t for t, level in zip(time, vdd) if level >= 0.99 * high), None)
+    if up is None or high <= 0:
+        raise MeasureError(f"{path}: the supply never comes up")
+    rises = later_than(crossings(time, fout, high / 2, "rise"), up)
+    return code_steps(rises, code_stretches(time, trim, high))
+
+
 def main(argv):
     if len(argv) != 3:
         raise SystemExit("usage: vfcmeas.py conv|nl|gain|supply|startup|vref_late|recover|code_step FOLDER")
@@ -310,13 +333,7 @@ def main(argv):
         print(f"f_after_khz = {last / 1e3:.6g}")
         print(f"recover_err_pct = {error_pct(last, first):.3g}")
     elif kind == "code_step":
-        time, (fout, vdd, trim) = read_columns(os.path.join(folder, "steps.dat"), 3)
-        high = max(vdd)
-        up = next((t for t, level in zip(time, vdd) if level >= 0.99 * high), None)
-        if up is None or high <= 0:
-            raise MeasureError("the supply never comes up")
-        rises = later_than(crossings(time, fout, high / 2, "rise"), up)
-        steps = code_steps(rises, code_stretches(time, trim, high))
+        steps = code_step_run(os.path.join(folder, "steps.dat"))
         seen, freqs = {}, {}
         for step in steps:
             name = f"{step['old']}_{step['new']}"
@@ -337,7 +354,7 @@ def main(argv):
         time, (fout, vdd) = read_columns(os.path.join(folder, "fout.dat"), 2)
         rises = later_than(crossings(time, fout, max(vdd) / 2, "rise"), SETTLE)
         falls = later_than(crossings(time, fout, max(vdd) / 2, "fall"), SETTLE)
-        print(f"f_khz = {frequency(rises, skip=0, least=3) / 1e3:.5g}")
+        print(f"f_khz = {conv_frequency(os.path.join(folder, 'fout.dat')) / 1e3:.5g}")
         print(f"duty_pct = {100 * duty(rises, falls, skip=0, least=3):.4g}")
     elif kind in ("nl", "gain"):
         time, (fout, vdd, vin) = read_columns(os.path.join(folder, "fout.dat"), 3)

@@ -373,14 +373,15 @@ def write_dc(folder, lost=None):
     0.2 V); `lost` = (file, hold index, input) puts the comparator in the wrong state there."""
     for name, holds, sign in (("up", m.DC_HOLDS_UP, 1), ("dn", m.DC_HOLDS_DN, -1)):
         with open(os.path.join(folder, f"model_dc_{name}.dat"), "w") as handle:
-            for hold_index, hold in enumerate(holds):
-                for vin in m.DC_INPUTS:
+            for vin in (m.DC_INPUTS if sign > 0 else m.DC_INPUTS[::-1]):
+                for hold_index, hold in enumerate(holds):
                     current = 1.5e-6 * vin if sign > 0 else -1.45e-6 * vin
                     vsr = 0.33 * sign
                     if lost == (name, hold_index, vin):
                         vsr = -vsr
-                    values = (0.45 + 0.2 * hold, current, vsr, -1e-4, 0.65, 0.45)
-                    handle.write(" ".join(f"{vin:.6e} {value:.9e}" for value in values) + "\n")
+                    vc = 0.45 + 0.2 * hold
+                    values = (vc, current, vsr, -1e-4, 0.65, 0.45, vin)
+                    handle.write(" ".join(f"{vc:.6e} {value:.9e}" for value in values) + "\n")
 
 
 def test_dc_terms_known_answer(tmp_path):
@@ -397,6 +398,19 @@ def test_dc_terms_state_lost_fails(tmp_path):
         write_dc(str(tmp_path), lost)
         with pytest.raises(MeasureError):
             m.dc_terms(str(tmp_path), LOG)
+
+
+def test_dc_terms_sweeps_swapped_fails(tmp_path):
+    """The input as the inner sweep (the deck's former order) must not read as the present one."""
+    for name, holds, sign in (("up", m.DC_HOLDS_UP, 1), ("dn", m.DC_HOLDS_DN, -1)):
+        with open(tmp_path / f"model_dc_{name}.dat", "w") as handle:
+            for hold in holds:
+                for vin in m.DC_INPUTS:
+                    vc = 0.45 + 0.2 * hold
+                    values = (vc, sign * 1.5e-6 * vin, 0.33 * sign, -1e-4, 0.65, 0.45, vin)
+                    handle.write(" ".join(f"{vc:.6e} {value:.9e}" for value in values) + "\n")
+    with pytest.raises(MeasureError):
+        m.dc_terms(str(tmp_path), LOG)
 
 
 def test_dc_terms_garbled_fails(tmp_path):

@@ -524,3 +524,28 @@ def test_code_step_names_a_repeated_step_apart(tmp_path):
         "code_step_settle_32_0", "code_step_settle_32_0_2", "code_step_settle_32_0_3"]
     assert figures["code_step_settle_32_0_3"] == 2
     assert figures["code_step_settle_32_0"] == 1
+
+
+def write_square(path, period, duty=0.5, stop=60e-6, vdd=1.2, step=2e-8):
+    """fout and vdd as ngspice wrdata pairs: a square wave of `period` from time 0."""
+    with open(path, "w") as handle:
+        for index in range(int(stop / step) + 1):
+            time = index * step
+            level = vdd if (time % period) < duty * period else 0.0
+            handle.write(f"{time:.9e} {level:.6e} {time:.9e} {vdd:.6e}\n")
+
+
+def test_conv_frequency_known_answer(tmp_path):
+    for period in (4e-6, 7e-6):
+        path = str(tmp_path / "fout.dat")
+        write_square(path, period)
+        assert m.conv_frequency(path) == pytest.approx(1 / period, rel=2e-3)
+
+
+def test_conv_frequency_missing_or_short_fails(tmp_path):
+    with pytest.raises(m.MeasureError):
+        m.conv_frequency(str(tmp_path / "absent.dat"))
+    path = str(tmp_path / "fout.dat")
+    write_square(path, 4e-6, stop=24e-6)
+    with pytest.raises(m.MeasureError):
+        m.conv_frequency(path)

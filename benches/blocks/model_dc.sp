@@ -5,8 +5,12 @@
 * down with it), so that VC lies above both thresholds and discharging is the comparator's only state:
 * a fresh operating point inside the window in that state does not always converge, nor does a sweep
 * across the comparator's flip. The thresholds only reach the input pairs' gates, and the NMOS pair is
-* off while discharging, so the pull does not touch the timing currents. At each hold the input steps
-* from 25 to 400 mV. The hold source reads I_CH while charging and -(IDIS - I_CH) while discharging.
+* off while discharging, so the pull does not touch the timing currents. The hold is the inner sweep and
+* the input the outer, rising from 25 mV while charging and falling from 400 mV while discharging, so the
+* input moves 25 mV a step and each fresh operating point lies where the comparator has one state: with
+* the input as the inner sweep, or the discharge starting at 25 mV, ngspice found no operating point at
+* the first discharging hold at ss on the extracted core. The hold source reads I_CH while charging and
+* -(IDIS - I_CH) while discharging.
 * A second vtoi, its follower off, gives R_T at 200 mV.
 * Writes model_dc_up.dat, model_dc_dn.dat and prints "mdc r_t R", "mdc v_l V", "mdc window V".
 
@@ -51,20 +55,20 @@ set s = "$&s"
 set ms = "$&ms"
 set t = "$&t"
 destroy all
-* inner: the input; outer: the hold
-dc vvin 0.025 0.4 0.025 vhold $a $b $s
+* inner: the hold; outer: the input
+dc vhold $a $b $s vvin 0.025 0.4 0.025
 let vsr = v(xdut.xcore.vs) - v(xdut.xcore.vr)
 let verr = v(vin) - v(xdut.xcore.fbv)
 let ihold = i(vhold)
-wrdata model_dc_up.dat v(xdut.vc) ihold vsr verr v(xdut.xcore.vhr) v(xdut.xcore.vlr)
+wrdata model_dc_up.dat v(xdut.vc) ihold vsr verr v(xdut.xcore.vhr) v(xdut.xcore.vlr) v(vin)
 destroy all
 alter vgf dc = 0.1
 alter vft dc = $t
-dc vvin 0.025 0.4 0.025 vhold $c $d $ms
+dc vhold $c $d $ms vvin 0.4 0.025 -0.025
 let vsr = v(xdut.xcore.vs) - v(xdut.xcore.vr)
 let verr = v(vin) - v(xdut.xcore.fbv)
 let ihold = i(vhold)
-wrdata model_dc_dn.dat v(xdut.vc) ihold vsr verr v(xdut.xcore.vhr) v(xdut.xcore.vlr)
+wrdata model_dc_dn.dat v(xdut.vc) ihold vsr verr v(xdut.xcore.vhr) v(xdut.xcore.vlr) v(vin)
 .endc
 
 .end
