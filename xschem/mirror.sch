@@ -99,7 +99,7 @@ T {i_t mirror: matched units, lv cascode on vbp} -60 -370 0 0 0.2 0.2 {}
 T {input vsg keeps iin >= vin + 0.1} -60 -350 0 0 0.2 0.2 {}
 T {48u/12u and 32u/4u, weak inversion: mpo and mpoc} -60 -90 0 0 0.2 0.2 {}
 T {50 mv past vdss to v_h = 0.71 v at ss, code 63} -60 -70 0 0 0.2 0.2 {}
-T {replica of steer mr at half its density:} 440 0 0 0 0.2 0.2 {}
+T {replica of steer mr: 4u at i_t against 3.4u at 2 i_t:} 440 0 0 0 0.2 0.2 {}
 T {xd slightly above idis, mnd saturated} 440 20 0 0 0.2 0.2 {}
 T {level shift: mnd saturated at 25 mv, ff} 100 -10 0 0 0.2 0.2 {}
 T {follower bias i_t/2} 100 270 0 0 0.2 0.2 {}

@@ -224,3 +224,19 @@ the PMOS stage at V_L) was the slow one. The PMOS stage's tail MTP then went fro
 the edges balanced at tt (29.8 up, 29.2 down). A shorter MI1 (L = 0.13 um) was also tried; it made
 the up edge at ff 20 ns and the mean 20.8 ns, too near the row's lower limit, and was not kept.
 
+
+## Discharge headroom at ff on the drawn core (0.150 V against 0.15 V)
+
+With the extracted core in every row, discharge_headroom at ff, 25 mV came out 0.149985 V (the
+clean-clone sign-off run of 68a39fa), where the schematic had given 0.166 V. Both netlists were run
+through the same wincomp_margin deck at ff, 25 mV (copies in a scratch folder, outside CI): V_L was
+the same (0.4539 V) and so was the swing VS - VR (0.3465 V), but VS low (the ladder's foot V0) sat at
+47.4 mV on the extracted core against 28.3 mV on the schematic, and VR and IDIS with it, 19 mV higher.
+V0 is the diode MN0; the layout draws it as eight 4.5 um fingers where the schematic has two 18 um
+devices, and in deep weak inversion at ff, 85 C the narrower fingers need about 19 mV more gate
+voltage for the same current. Fix: the steering device MR went from 4u/1u to 3.4u/1u, which gives it
+about 6 mV more VGS at ff than MS: discharge_headroom 0.157 / 0.177 / 0.195 V at ff / tt / ss
+(extracted core, signoff sim wincomp_margin). The price is the sinks' margin at ff, 400 mV, which
+fell from 0.066 to 0.057 V (still above 0.05). The replica MNDC in the mirror was kept at 4u, so its
+drain XD sits about 6 mV further above IDIS; with the 8 um sinks that moves 2 I_T by well under
+0.1%.
