@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .DELETE_ON_ERROR:
 
-.PHONY: netlist layout sim signoff test unit sweep trim core-lvs clean
+.PHONY: netlist layout sim signoff test unit sweep trim core-lvs plots clean
 
 netlist: $(NETLISTS)
 
@@ -41,9 +41,11 @@ signoff: netlist layout
 
 test: unit signoff
 
-trim:
-	@echo "make trim: the search with rtl/pievfc_trim.sv on the model, confirmed on transistors, is not wired yet (signoff/pending: trim-on-model)" >&2
-	@exit 1
+# the trim bench at CORNER's process, 1.2 V, 27 C: the model's parameters from the block benches, the search of
+# rtl/pievfc_trim.sv on the model (Icarus), the code confirmed on transistors at 200 mV, and the transfer after trim
+trim: netlist layout
+	signoff sim $(CONFIG) trim --corner $(CORNER)
+	@cat build/signoff/$(basename $(notdir $(CONFIG))).sim.trim/spec/trim/$(CORNER)_*/command.log
 
 # the real-number model over 25..400 mV and -20..85 C at CORNER's process and supply: the model bench at the
 # corner (its parameter file, header and netlist), then the block benches at each temperature, two ngspice
@@ -51,6 +53,11 @@ trim:
 sweep: netlist
 	signoff sim $(CONFIG) model --corner $(CORNER)
 	python3 scripts/model.py sweep build/signoff/$(basename $(notdir $(CONFIG))).sim.model $(CORNER)
+
+# the datasheet's curves in doc/ from the last sign-off run (make signoff first); the table of its figures:
+# python3 scripts/plot_datasheet.py --table build/signoff/pievfc
+plots:
+	python3 scripts/plot_datasheet.py build/signoff/pievfc doc
 
 core-lvs: netlist layout
 	signoff run signoff/wincomp.toml --only drc,lvs
