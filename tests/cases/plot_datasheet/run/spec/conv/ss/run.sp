@@ -1,0 +1,3 @@
+* synthetic
+.temp -20
+.param vdd=1.08

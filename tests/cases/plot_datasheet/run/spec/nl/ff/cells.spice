@@ -1,0 +1,7 @@
+* The cells of bench nl (synthetic)
+* wincomp, extracted by Magic
+.subckt wincomp VDD VSS
+.ends
+* ota
+.subckt ota VDD VSS
+.ends

@@ -1,0 +1,3 @@
+* synthetic
+.temp 85
+.param vdd=1.32

@@ -1,0 +1,7 @@
+* The cells of bench supply (synthetic)
+* wincomp, extracted by Magic
+.subckt wincomp VDD VSS
+.ends
+* ota
+.subckt ota VDD VSS
+.ends

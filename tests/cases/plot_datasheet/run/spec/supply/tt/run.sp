@@ -1,0 +1,3 @@
+* synthetic
+.temp 27
+.param vdd=1.2
