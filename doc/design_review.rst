@@ -58,8 +58,11 @@ of signoff/crossings.toml (X-1, X-2).
      - serious
      - rtl/pievfc_trim.sv: 13-bit saturating counter (8191), a 16384-cycle timeout a measurement,
        both counted as too slow; TRIM_DONE always rises; FAIL follows the code on CODE_SO.
-     - bench trim_rtl outside the sign-off run (pending logic_bench): cases fout_stuck_low/high,
-       f120k_at_code32, saturating_57k_at_code0, settling and mid-period starts; failures = 0.
+     - bench trim_rtl, row logic_bench (plants from the model bench at tt, ss and ff, made by
+       tests/cases/make_trim_plants.py): cases fout_stuck_low/high, f120k_at_code32,
+       saturating_57k_at_code0, settling and mid-period starts; failures = 0 (signoff sim). The fault
+       trim_first_period_counted (the first period after a code change counted) fails it: the three
+       settling cases end one code off (run on a patched copy).
    * - DR-7
      - Start-up row had no time origin.
      - serious
@@ -92,7 +95,7 @@ of signoff/crossings.toml (X-1, X-2).
      - serious
      - rtl/pievfc_trim.sv sets FAIL on any timeout or counter saturation during the search, and when
        the chosen code's count is more than 46 from 3072.
-     - bench trim_rtl, run outside the sign-off run (Icarus on hand-set tt, ss and ff plants): cases
+     - bench trim_rtl, row logic_bench (Icarus on the model bench's tt, ss and ff plants): cases
        beyond_slow_end, beyond_fast_end, edge_slow/fast_inside/outside (43 and 50 counts from 3072),
        fout_stuck_low/high, fout_stops_in_search; failures = 0 of 31 cases.
    * - R2-5
@@ -100,7 +103,7 @@ of signoff/crossings.toml (X-1, X-2).
      - serious
      - TRIM is a multiplexer after a flop with asynchronous reset: it follows CODE_IN combinationally
        until a search ends; the reset's release is synchronised.
-     - reset test of trim_rtl, outside the sign-off run (three controllers: CLK held low, held high, running; every output sampled,
+     - reset test of trim_rtl, row logic_reset (three controllers: CLK held low, held high, running; every output sampled,
        none X or Z): unknown_outputs = 0; logic_bench case clk_held_reset at each plant.
    * - R3-1
      - ff, 85 C: V_L - IDIS was 0.114 V at 400 mV and 7 mV at 25 mV (IDIS rises 0.1 V as I_T falls
@@ -111,7 +114,10 @@ of signoff/crossings.toml (X-1, X-2).
        Reverse conduction of MR while charging scales as exp(-(V_L - IDIS)/nVt), so the same row
        bounds it.
      - row discharge_headroom at 25 and 400 mV: worst 0.166 V (ff, 25 mV); tt 0.195, ss 0.215
-       (schematic). Crossings (signoff/crossings.toml): worst 0.160 V at ff_slow_rc, 25 mV.
+       (schematic). Crossings (signoff/crossings.toml): worst 0.160 V at ff_slow_rc, 25 mV. On the
+       extracted core the diode at the ladder's foot lifted VR 19 mV (0.150 V at ff); MR went to
+       3.4u/1u: 0.157 / 0.177 / 0.195 V at ff / tt / ss (signoff sim wincomp_margin, extracted
+       core; doc/failures.md).
    * - R3-2
      - ss, 1.08 V, code 63: MPOC had 77 mV of V_SD at V_H = 0.88 V; the NMOS pair 46 to 55 mV at its
        decision.

@@ -64,7 +64,7 @@ code from the DAC equation and confirm it on transistors; the real-number model 
 | model against transistors | +-0.5% | | | | | not built |
 | trim logic bench, reset test, flow | 0 | | | | | not built |
 
-The figure below is made by scripts/plot_transfer.py from the nl runs of that sign-off run: the
+The figure below is made by scripts/plot_datasheet.py (make plots) from the nl runs of that sign-off run: the
 frequency against input at code 32, and its deviation from the least-squares line, whose bow is
 the comparator delay's 4 t_d f term. It was made on the earlier design and has not been redrawn.
 
@@ -91,7 +91,7 @@ layout supplies the real loads.
 | ota | VDD VSS INP INN OUT IB | PMOS-input single-stage OTA, input range to 0 V; NMOS pull-down cascoded at about 4 Vt, long simple PMOS pull-up for a high output swing; IB is a 250 nA bias drawn out of the pin |
 | vtoi | VDD VSS G FB ID | NMOS follower 2u/40u onto R_T (6 rppd segments with 7% rhigh, 667 kOhm), 1.35 pF compensation on G |
 | mirror | VDD VSS IIN ICH IDIS VBP VBN | low-voltage cascoded PMOS mirror 48u/12u with 32u/4u cascodes (IIN, ICH, and an I_T copy), NMOS reference replicating the steering device, two 8u/8u unit sinks of I_T each at IDIS |
-| steer | VDD VSS VC VS VR IDIS | NMOS steering pair 4u/1u and the 4.29 pF cap_cmim timing capacitor |
+| steer | VDD VSS VC VS VR IDIS | NMOS steering pair (MS 4u/1u, MR 3.4u/1u for headroom under V_L) and the 4.29 pF cap_cmim timing capacitor |
 | wincomp | VDD VSS VC VHR VLR VS VR FO IBC IBO | NMOS stage at V_H (gate on VHR), PMOS stage at V_L (gate on VLR), NMOS bias switch, decision node with a weak keeper and inverters, VS switched between taps of a static rppd ladder around VR, rail-to-rail FO (high while charging) |
 | thgen | VDD VSS G FB VHR VLR TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IBV IBR IBC IBO VBP | follower onto R19 (800 kOhm), PMOS mirror, 6-bit current-steering DAC (107 unit fingers, 75 fixed; off fingers go to VLR), R_TH (4 units) over R_OFF (7 units, carrying all 138 fingers, so V_L = 0.45 V at every code), four 250 nA bias sinks, VBP, level-sensing start-up |
 | pievfc | VDD VSS VIN VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FOUT | the macro (spice/pievfc.spice) |
@@ -114,8 +114,10 @@ On a fresh machine:
 
 `make sim CORNER=ss VIN=0.3` picks another corner and input. `make sweep CORNER=ff` runs the
 real-number model (model/pievfc_model.sv, parameters from block benches at that corner) over 25 to
-400 mV and -20 to 85 C and writes build/sweep/; `make trim` still stops, since the trim bench finds
-its code from the DAC equation and not yet with the trim controller on the model.
+400 mV and -20 to 85 C and writes build/sweep/. `make trim CORNER=ss` runs the trim bench at that
+corner's process, 1.2 V, 27 C: the model's parameters from the block benches, the search of
+rtl/pievfc_trim.sv around the model in Icarus, the code it finds confirmed on transistors at 200 mV,
+and the input staircase at that code (gain, offset and error against 833.3 kHz/V after trim).
 layout/wincomp.py draws the core with the kit's PCells (KLayout), `make core-lvs` runs its DRC and
 LVS, and layout/plot.py renders doc/wincomp_layout.png. scripts/layout_rules.py measures LU.b and
 the wide-metal spacing on a GDS; its tests run in `make unit`. rtl/pievfc_trim.sv is the trim
