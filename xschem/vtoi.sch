@@ -9,7 +9,7 @@ C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=G}
 C {iopin.sym} -400 -340 0 0 {name=p4 lab=FB}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=ID}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MF l=40u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MF l=40u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=ID}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=G}
 C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=FB}
@@ -49,6 +49,8 @@ C {lab_pin.sym} 360 220 0 0 {name=l25 lab=ID}
 C {lab_pin.sym} 360 280 0 0 {name=l26 lab=VSS}
 T {follower: narrow, long; g within} 40 -260 0 0 0.2 0.2 {}
 T {ota range at ff/25 mv and ss/400 mv} 40 -240 0 0 0.2 0.2 {}
+T {mf 2.4u: 8 mv spare at both ends (ff,} -300 -460 0 0 0.2 0.2 {}
+T {slow rc, 25 mv; ss, fast rc, 400 mv)} -300 -440 0 0 0.2 0.2 {}
 T {loop compensation} -300 -170 0 0 0.2 0.2 {}
 T {r_t 667k: 6 rppd + rhigh ~7% for zero tc} 200 -80 0 0 0.2 0.2 {}
 T {segments keep its distributed c} 200 -60 0 0 0.2 0.2 {}

@@ -240,3 +240,26 @@ about 6 mV more VGS at ff than MS: discharge_headroom 0.157 / 0.177 / 0.195 V at
 fell from 0.066 to 0.057 V (still above 0.05). The replica MNDC in the mirror was kept at 4u, so its
 drain XD sits about 6 mV further above IDIS; with the 8 um sinks that moves 2 I_T by well under
 0.1%.
+
+## Follower gate range at the crossings (vtoi_headroom_high at ss_fast_rc)
+
+With ss transistors and fast resistors and capacitors at 1.08 V and -20 C, the follower gate at
+400 mV sat 0.131 V below VDD, short of the row's 0.15 V. The fast R_T raises I_T at 400 mV to about
+750 nA, and the 2u/40u follower needs 0.55 V of V_GS for it. The gate must stay at least 0.15 V above
+ground at 25 mV, ff (vtoi_gate_low). There the follower is in weak inversion, and widening it lowers
+its V_GS only by nVt ln(W'/W). At the top, in moderate inversion, the drop is larger. So a wider
+follower shrinks the span of gate voltages the ota must cover. vtoi_dc at tt, ss and ff and at the
+three crossings (signoff sim, scratch clone), for MF widths of 2, 2.3, 2.4, 2.5 and 3 um at 40 um:
+
+| MF width | VDD - gate, 400 mV, ss_fast_rc | gate, 25 mV, ff_slow_rc | loop gain, 25 mV, ff |
+|---|---|---|---|
+| 2 um | 0.131 V | 0.169 V | 28.3 dB |
+| 2.3 um | 0.155 V | 0.161 V | 26.5 dB |
+| 2.4 um | 0.162 V | 0.158 V | 25.9 dB |
+| 2.5 um | 0.169 V | 0.156 V | 25.3 dB |
+| 3 um | 0.196 V | 0.145 V | 22.9 dB |
+
+Fix: MF 2.4u/40u, which leaves 8 to 12 mV above both rows. The price is 2.4 dB of loop gain at
+25 mV, ff, a row already listed after three attempts. The loop's error there (VIN - FB, vtoi_dc)
+goes from -1.35 to -1.49 mV. The V-to-I loop's phase
+margin stays at 73.3 deg or more at all six corners and both ends of the range (loops bench).
