@@ -241,6 +241,47 @@ fell from 0.066 to 0.057 V (still above 0.05). The replica MNDC in the mirror wa
 drain XD sits about 6 mV further above IDIS; with the 8 um sinks that moves 2 I_T by well under
 0.1%.
 
+## The output does not stop at zero input at ff (edges_at_zero, three attempts)
+
+The clean-clone sign-off run of 8f360e5 (extracted core) counts no rising edge at tt or ss in the
+row's window (20 to 60 us after the input steps to 0 V), but one at ff, 31 us after the step. A copy
+of the vin_zero deck at ff with the inner nodes saved, run outside the repository, shows why. After
+the step, the ota's output GV settles at its low limit of 0.086 V. There the follower MF still
+conducts, and FB sits at 6.55 mV (I_T is about 11 nA). The sink gate NG falls to a few mV, but the
+timing node still discharges at 12 mV/us and charges at 3.2 mV/us. So at zero input the converter
+runs on at roughly 13 kHz, and whether an edge falls inside a 40 us window depends on where in its
+period the step came. A DC sweep of lone devices (ff, 85 C) gives the cause. MF (2u/40u, as it
+was then) conducts 11.1 nA at VG = 0.086 V, VS = 6.5 mV, and still 1.7 nA at VGS = 0. The 2.4u/40u
+follower that replaced it (next note) conducts 13.7 nA at the same bias. One 8u/8u sink unit conducts
+28 nA at VGS = 0. At tt, 27 C the same devices conduct 0.11 nA and 1.6 nA at VGS = 0. The kit's
+lv NMOS at ff and 85 C does not turn off at VGS = 0, and a single-supply circuit cannot take the
+follower's gate below ground.
+
+1. Less charge on the mirror gate. MPI, MPO and MP3 went from 48u/12u to 32u/8u, the same W/L with
+   2.25 times less gate area, so that the mirror's own turn-off, a logarithmic discharge of its gate,
+   ends sooner. In vin_zero at ff the last edge moved to 16.3 us after the step, before the window,
+   and the row passed there. But the converter still ran at zero input as above: the pass came from
+   the step's phase. Not kept.
+2. A constant 15 nA sink on the timing node. This was an ideal source in spice/pievfc.spice of a
+   scratch clone, as a probe only. A constant current on VC shortens one ramp and lengthens the other,
+   so it moves the period only by (I_off/I_T)^2. It stops the converter once it exceeds the residual
+   charge current. In vin_zero at ff there was no edge from the step to the input's return. But nl
+   at ff fell from 30.64 to 26.03 kHz at 25 mV (-15%), and the nonlinearity rose from 0.44 to 0.73%
+   FS. Not kept.
+3. A leakage-tracking bleed. A gate-grounded lv NMOS of 4u/8u from VC to VSS (scratch clone) leaks
+   like the follower and the sinks: about 15 nA at ff, 85 C, about 1 nA at tt and nothing at ss. In
+   vin_zero the converter stopped at tt and ss, but not at ff: one edge at 43 us after the step. There
+   the bleed was below the residual charge current. It already cost 10.5% of the frequency at 25 mV
+   at ff (nl: 27.44 against 30.64 kHz), and the nonlinearity went from 0.44 to 0.58% FS. To beat the residual by half again (about
+   21 nA), it would take roughly 30% of the frequency at 25 mV at ff, from the (I_off/I_T)^2 term
+   with I_T near 39 nA. Not kept.
+
+Analysis: at ff, the charge current left at zero input is about a third of I_T at 25 mV. So no
+current-sensing change tells zero from the bottom of the range without an accuracy cost of the same
+order. The next step would be a zero detector with hysteresis that holds the steering in one state
+(a new block), or a follower of higher threshold, which the 1.08 V headroom at ss does not allow
+(vtoi_headroom_high). The row stays in signoff/pending with its figure: 1 edge at ff, 0 at tt and ss.
+
 ## Follower gate range at the crossings (vtoi_headroom_high at ss_fast_rc)
 
 With ss transistors and fast resistors and capacitors at 1.08 V and -20 C, the follower gate at
