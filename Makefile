@@ -37,6 +37,7 @@ signoff: netlist layout
 	@cat signoff/pending
 	signoff run signoff/wincomp.toml
 	signoff run signoff/crossings.toml
+	signoff run signoff/schematic.toml
 	signoff run $(CONFIG)
 
 test: unit signoff
