@@ -8,6 +8,11 @@ transistors, and its sweeps.
     python3 scripts/model.py params FILE [--vdd V] [--temp T]
         the parameter file at the run's process and another supply or temperature (the trim condition:
         --vdd 1.2 --temp 27), inside a signoff command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR)
+    python3 scripts/model.py against RUN
+        RUN is a sign-off run folder (build/signoff/pievfc) holding the model and nl benches: the model,
+        with each corner's parameter file, at every input of that corner's nl staircase, against the
+        transistors' frequency there; 50, 200 and 400 mV are the levels the timing terms were taken at,
+        the other six are not
     python3 scripts/model.py sweep RUN CORNER [--out build/sweep]
         make sweep: RUN is the folder of `signoff sim ... model --corner CORNER`; the model over 25..400 mV
         and -20..85 C at the corner's process and supply, with parameters from the block benches at each
@@ -642,8 +647,58 @@ def sweep(argv):
     print(f"points: {path}")
 
 
+def staircase(path):
+    """The nl bench's printed frequencies (post.log): {input in V: f in Hz}; a line it can not read fails."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: no such file")
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            match = re.fullmatch(r"f_(\d+)mv_khz", words[0])
+            if match and len(words) == 3 and words[1] == "=":
+                try:
+                    freq = float(words[2])
+                except ValueError:
+                    raise MeasureError(f"{path}: unparsed line: {line.strip()}") from None
+                if not math.isfinite(freq) or freq <= 0:
+                    raise MeasureError(f"{path}: not a frequency: {line.strip()}")
+                found[int(match.group(1)) / 1e3] = 1e3 * freq
+            elif words[0] != "nl_pct_fs":
+                raise MeasureError(f"{path}: unparsed line: {line.strip()}")
+    if len(found) < 3:
+        raise MeasureError(f"{path}: {len(found)} input levels, expected the staircase")
+    return found
+
+
+def against(argv):
+    if len(argv) != 1:
+        raise SystemExit("usage: model.py against RUN")
+    run = os.path.abspath(argv[0])
+    print(f"# the model (parameters from the model bench) against the transistors' nl staircase, code 32; "
+          f"run {run}")
+    worst = None
+    for corner in ("tt", "ss", "ff"):
+        params = os.path.join(run, "spec", "model", corner, PARAMS_NAME)
+        if not os.path.exists(params):
+            raise MeasureError(f"{params}: no such file")
+        spice = staircase(os.path.join(run, "spec", "nl", corner, "post.log"))
+        for vin in sorted(spice):
+            (_, freq), = run_model(params, os.path.join(ROOT, "build", "against", corner, f"{vin:g}"), vin_lo=vin)
+            err = error_pct(freq, spice[vin])
+            taken = "taken" if any(abs(vin - level) < 1e-9 for level in TRAN_LEVELS) else "not taken"
+            print(f"{corner} {1e3 * vin:5.0f} mV: f_model_khz = {freq / 1e3:.6g}  f_spice_khz = "
+                  f"{spice[vin] / 1e3:.6g}  err_pct = {err:+.3f}  (timing terms {taken} here)")
+            if taken == "not taken" and (worst is None or abs(err) > abs(worst[0])):
+                worst = (err, corner, vin)
+    print(f"worst err_pct at an input the terms were not taken at = {worst[0]:+.3f} "
+          f"({worst[1]}, {1e3 * worst[2]:g} mV)")
+
+
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("bench", "params", "sweep"):
+    if len(argv) < 2 or argv[1] not in ("bench", "params", "sweep", "against"):
         raise SystemExit(__doc__)
     if argv[1] == "bench":
         if len(argv) != 2:
@@ -651,6 +706,8 @@ def main(argv):
         bench()
     elif argv[1] == "params":
         params_command(argv[2:])
+    elif argv[1] == "against":
+        against(argv[2:])
     else:
         sweep(argv[2:])
 

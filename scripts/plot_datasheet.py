@@ -161,9 +161,26 @@ def run_name(run):
         raise PlotError(f"{report}: no such file; is {run} a sign-off run?")
     stamp = clock.strftime("%Y-%m-%d %H:%M", clock.localtime(os.path.getmtime(report)))
     folder = os.path.abspath(run)
+    commit = run_commit(folder)
     if folder.startswith(ROOT + os.sep):
         folder = os.path.relpath(folder, ROOT)
-    return f"sign-off run {folder} (report.json of {stamp})"
+    return f"sign-off run {folder}{commit} (report.json of {stamp})"
+
+
+def run_commit(folder):
+    """', commit X' where the run lies in a git checkout (build/signoff/NAME in its root), else ''; a
+    checkout with uncommitted changes to tracked files says so."""
+    root = os.path.dirname(os.path.dirname(os.path.dirname(folder)))
+    if not os.path.isdir(os.path.join(root, ".git")):
+        return ""
+    import subprocess
+    head = subprocess.run(["git", "-C", root, "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if head.returncode != 0:
+        return ""
+    dirty = subprocess.run(["git", "-C", root, "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True)
+    changed = " with uncommitted changes" if dirty.returncode != 0 or dirty.stdout.strip() else ""
+    return f", commit {head.stdout.strip()}{changed}"
 
 
 # ---------------------------------------------------------------------------------------------------------

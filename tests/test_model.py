@@ -452,3 +452,31 @@ def test_view_of(tmp_path):
     assert m.view_of(str(tmp_path)) == "extracted"
     with pytest.raises(MeasureError):
         m.view_of(str(tmp_path / "absent"))
+
+
+# ---- the nl staircase read by `model.py against` ----------------------------------------------------------
+
+def test_staircase_known_answer(tmp_path):
+    path = tmp_path / "post.log"
+    path.write_text("f_400mv_khz = 318.5\nf_25mv_khz = 21.5\nf_200mv_khz = 162.9\nnl_pct_fs = 0.47\n")
+    found = m.staircase(str(path))
+    # millivolts to volts and kHz to Hz, each level on its own frequency (not swapped)
+    assert found == {0.4: 318.5e3, 0.025: 21.5e3, 0.2: 162.9e3}
+
+
+@pytest.mark.parametrize("text", [
+    "f_400mv_khz = 318.5\nf_25mv_khz = 21.5\nf_200mv_khz = abc\n",
+    "f_400mv_khz = 318.5\nf_25mv_khz = 21.5\nf_200mv_khz = -162.9\n",
+    "f_400mv_khz = 318.5\nf_25mv_khz = 21.5\nf_200mv_khz = 162.9\nsomething else\n",
+    "f_400mv_khz = 318.5\nf_25mv_khz = 21.5\n",
+])
+def test_staircase_garbled_fails(tmp_path, text):
+    path = tmp_path / "post.log"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        m.staircase(str(path))
+
+
+def test_staircase_missing_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        m.staircase(str(tmp_path / "none.log"))

@@ -219,3 +219,21 @@ def test_model_line_asks_the_model_for_every_code(monkeypatch):
     assert [code for code, _ in line] == list(range(64))
     assert line[0][1] == pytest.approx(1e6 / 75) and line[63][1] == pytest.approx(1e6 / 138)
     assert {(one[0], one[2]) for one in asked} == {("params.txt", 0.2)}
+
+
+def test_run_commit_names_the_checkout(tmp_path):
+    folder = tmp_path / "clone" / "build" / "signoff" / "pievfc"
+    folder.mkdir(parents=True)
+    # no checkout: nothing is claimed
+    assert p.run_commit(str(folder)) == ""
+    root = str(tmp_path / "clone")
+    git = ["git", "-C", root, "-c", "user.name=t", "-c", "user.email=t@t"]
+    subprocess.run(git + ["init", "-q"], check=True)
+    (tmp_path / "clone" / "a.txt").write_text("one\n")
+    subprocess.run(git + ["add", "a.txt"], check=True)
+    subprocess.run(git + ["commit", "-q", "-m", "one"], check=True)
+    head = subprocess.run(git + ["rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    assert p.run_commit(str(folder)) == f", commit {head}"
+    # a tracked file changed after the commit
+    (tmp_path / "clone" / "a.txt").write_text("two\n")
+    assert p.run_commit(str(folder)) == f", commit {head} with uncommitted changes"
