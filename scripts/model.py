@@ -685,6 +685,7 @@ def against(argv):
         if not os.path.exists(params):
             raise MeasureError(f"{params}: no such file")
         spice = staircase(os.path.join(run, "spec", "nl", corner, "post.log"))
+        points = []
         for vin in sorted(spice):
             (_, freq), = run_model(params, os.path.join(ROOT, "build", "against", corner, f"{vin:g}"), vin_lo=vin)
             err = error_pct(freq, spice[vin])
@@ -693,6 +694,10 @@ def against(argv):
                   f"{spice[vin] / 1e3:.6g}  err_pct = {err:+.3f}  (timing terms {taken} here)")
             if taken == "not taken" and (worst is None or abs(err) > abs(worst[0])):
                 worst = (err, corner, vin)
+            points.append((vin, freq))
+        inputs = [vin for vin, _ in points]
+        print(f"{corner} nl_pct_fs: model = {vfcmeas.nonlinearity_pct_fs(inputs, [f for _, f in points]):.4g}  "
+              f"transistors = {vfcmeas.nonlinearity_pct_fs(inputs, [spice[vin] for vin in inputs]):.4g}")
     print(f"worst err_pct at an input the terms were not taken at = {worst[0]:+.3f} "
           f"({worst[1]}, {1e3 * worst[2]:g} mV)")
 

@@ -16,6 +16,11 @@
 
 .include ../fixture.inc
 
+* more DC iterations than ngspice's defaults (100 for an operating point, 50 for a sweep point): at ff,
+* 70 C on the extracted core a fresh operating point of the charging sweep (the hold back at -30% of
+* the window for the next input) did not converge within them (make sweep CORNER=ff)
+.option itl1=1000 itl2=500
+
 vdd vdd 0 {vdd}
 vvin vin_s 0 0.025
 vhold xdut.vc 0 0.3

@@ -304,3 +304,14 @@ Fix: MF 2.4u/40u, which leaves 8 to 12 mV above both rows. The price is 2.4 dB o
 25 mV, ff, a row already listed after three attempts. The loop's error there (VIN - FB, vtoi_dc)
 goes from -1.35 to -1.49 mV. The V-to-I loop's phase
 margin stays at 73.3 deg or more at all six corners and both ends of the range (loops bench).
+
+## The model's DC deck lost its operating point after the follower change
+
+After MF went to 2.4u/40u, the clean-clone run of 012193b failed one check. The fault
+model_no_delay's own run, which simulates the schematic core, found no operating point in
+model_dc.sp at ss: "timestep too small" at the first charging hold of the 400 mV input. `make sweep
+CORNER=ff` on a fresh clone stopped the same way at 70 C on the extracted core. Both decks
+converged, and gave the same figures to every written digit, once ngspice had more DC iterations
+than its defaults (itl1 100 and itl2 50, raised to 1000 and 500 in model_dc.sp). A shunt of 1 TOhm
+on every node (rshunt) also converged, but it moves the held currents by about 1e-4. It was not
+kept.
