@@ -89,7 +89,7 @@ layout supplies the real loads.
 | cell | ports | contents |
 |---|---|---|
 | ota | VDD VSS INP INN OUT IB | PMOS-input single-stage OTA, input range to 0 V; NMOS pull-down cascoded at about 4 Vt, long simple PMOS pull-up for a high output swing; IB is a 250 nA bias drawn out of the pin |
-| vtoi | VDD VSS G FB ID | NMOS follower 2u/40u onto R_T (6 rppd segments with 7% rhigh, 667 kOhm), 1.35 pF compensation on G |
+| vtoi | VDD VSS G FB ID | NMOS follower 2.4u/40u onto R_T (6 rppd segments with 7% rhigh, 667 kOhm), 1.35 pF compensation on G |
 | mirror | VDD VSS IIN ICH IDIS VBP VBN | low-voltage cascoded PMOS mirror 48u/12u with 32u/4u cascodes (IIN, ICH, and an I_T copy), NMOS reference replicating the steering device, two 8u/8u unit sinks of I_T each at IDIS |
 | steer | VDD VSS VC VS VR IDIS | NMOS steering pair (MS 4u/1u, MR 3.4u/1u for headroom under V_L) and the 4.29 pF cap_cmim timing capacitor |
 | wincomp | VDD VSS VC VHR VLR VS VR FO IBC IBO | NMOS stage at V_H (gate on VHR), PMOS stage at V_L (gate on VLR), NMOS bias switch, decision node with a weak keeper and inverters, VS switched between taps of a static rppd ladder around VR, rail-to-rail FO (high while charging) |
