@@ -619,7 +619,8 @@ def sweep(argv):
         raise MeasureError(f"the corner's temperature {here:g} C is not among the sweep's")
     with concurrent.futures.ProcessPoolExecutor(max_workers=options.jobs) as pool:
         results = sorted(pool.map(sweep_temperature, jobs))
-    label = f"model, parameters from the {view} at {options.corner}"
+    netlist = "the drawn core extracted, other blocks schematic" if view == "extracted" else "every block schematic"
+    label = f"model, parameters from block benches ({netlist}) at {options.corner}"
     rows, nl, f200 = [], {}, {}
     for temp, points, freq in results:
         nl[temp] = vfcmeas.nonlinearity_pct_fs([p[0] for p in points], [p[1] for p in points])
