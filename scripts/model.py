@@ -36,6 +36,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import simcache  # noqa: E402
 import vfcmeas  # noqa: E402
 from vfcmeas import MeasureError  # noqa: E402
 
@@ -444,19 +445,20 @@ def header_at(header, folder, vdd=None, temp=None):
 
 def ngspice(folder, name, header, netlist, body, params=""):
     """Run one deck: the header, the netlist signoff supplies (its cells come first, so the bench's own
-    copies are ignored), then the bench."""
+    copies are ignored), then the bench. A deck already simulated with the same text and includes (the
+    trim and drift benches at one process, the model bench's fault run) is taken from scripts/simcache.py's
+    store."""
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, name + ".sp")
     with open(deck, "w") as handle:
         handle.write(f"* {name}\n.include {header}\n.include {netlist}\n.include {body}\n{params}.end\n")
     try:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
+        returncode, log, _ = simcache.run(deck, folder, TIMEOUT)
     except subprocess.TimeoutExpired:
         raise MeasureError(f"ngspice timed out on {deck}") from None
-    log = done.stdout + done.stderr
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(log)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*error|timestep too small|no such vector|fatal", log):
+    if returncode != 0 or re.search(r"(?mi)^\s*error|timestep too small|no such vector|fatal", log):
         raise MeasureError(f"ngspice failed on {deck}: see {name}.log")
     return log
 

@@ -22,6 +22,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import model  # noqa: E402
+import simcache  # noqa: E402
 import trim_rtl  # noqa: E402
 import vfcmeas  # noqa: E402
 from vfcmeas import MeasureError  # noqa: E402
@@ -128,7 +129,9 @@ def header_at(temp):
 
 
 def simulate(bench, code, name, temp=None):
-    """One deck of benches/ at a trim code (set after it) on the whole converter; its fout.dat, renamed."""
+    """One deck of benches/ at a trim code (set after it) on the whole converter; its fout.dat, renamed.
+    The trim and drift benches at one process confirm the same code: the second takes the first's run
+    from scripts/simcache.py's store."""
     folder = os.environ["SIGNOFF_DIR"]
     deck = os.path.join(folder, name + ".sp")
     with open(deck, "w") as handle:
@@ -137,10 +140,13 @@ def simulate(bench, code, name, temp=None):
     written = os.path.join(folder, "fout.dat")
     if os.path.exists(written):
         os.remove(written)
-    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=3600)
+    try:
+        returncode, log, _ = simcache.run(deck, folder, 3600)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"ngspice timed out on {name}") from None
     with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*error|timestep too small", done.stdout + done.stderr):
+        handle.write(log)
+    if returncode != 0 or re.search(r"(?mi)^\s*error|timestep too small", log):
         raise MeasureError(f"ngspice failed on {name}: see {name}.log")
     if not os.path.exists(written):
         raise MeasureError(f"{name} wrote no waveform")
