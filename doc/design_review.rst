@@ -4,9 +4,14 @@ Design review
 Each serious finding of the plan's review (DR-1 to DR-8), of the second reading of the plan
 (R2-1 to R2-5) and of the review of the first landed design (R3-1 to R3-10) is listed with its
 failing case, severity, fix or reason for none, and the test or run that covers it with its
-result now. Figures are from the schematic unless marked extracted; runs named signoff sim were
-run once outside CI, and rows of the sign-off runs are run by CI. The crossings are the corners
-of signoff/crossings.toml (X-1, X-2).
+result now. Each figure names its netlist. Sign-off runs of signoff/pievfc.toml simulate the
+extracted window comparator with the other blocks from their schematics. signoff/crossings.toml and
+signoff/schematic.toml simulate every block from its schematic. Runs named signoff sim were run
+once outside CI, and rows of the sign-off runs are run by CI. "The run of 012193b" is the
+clean-clone `.ci/run` of that commit. Its circuit is the one described here, and later commits
+changed only benches' convergence options, scripts and documents. The clean-clone run of c0db10d
+(2026-12-25) gave the same figures, row for row, in every configuration. The crossings are the
+corners of signoff/crossings.toml (X-1 to X-3).
 
 .. list-table::
    :header-rows: 1
@@ -38,9 +43,9 @@ of signoff/crossings.toml (X-1, X-2).
      - Bias from rhigh R19: no delay meets 20 to 40 ns at both ss and ff.
      - serious
      - R19, R_TH and the ladder in rppd.
-     - wincomp_delay, rebuilt on the whole converter at 400 mV with each edge printed at codes 0, 32
-       and 63; at tt before the window change it gave 22.3 / 33.2 ns (mean 27.7 ns). Not rerun on the
-       final schematic; the extracted run waits for an LVS-clean layout (pending wincomp-config).
+     - wincomp_delay, on the whole converter at 400 mV with each edge printed at codes 0, 32 and 63;
+       row delay in signoff/wincomp.toml on the extracted core: 29.5 / 35.6 / 21.0 ns (tt / ss /
+       ff), edges 29.8 and 29.2 ns at tt, worst edge 37.4 ns (ss, code 63) (run of 012193b).
    * - DR-4
      - ff, 85 C: a Vgs-defined clamp steers too little of 2 I_T.
      - serious
@@ -52,7 +57,9 @@ of signoff/crossings.toml (X-1, X-2).
      - serious
      - Terms measured as used, at each corner.
      - row model_agreement (bench model: block benches at the run's corner, model in Icarus, whole
-       converter at 200 mV, code 32); fault model_no_delay must fail it. Figures in the sign-off run.
+       converter at 200 mV, code 32); fault model_no_delay must fail it. The model takes its timing
+       terms from the converter running at 50, 200 and 400 mV, so see S-2 for a check at other
+       inputs.
    * - DR-6
      - Trim measurement unbounded.
      - serious
@@ -73,8 +80,9 @@ of signoff/crossings.toml (X-1, X-2).
      - V-to-I headroom at 400 mV, ss.
      - serious
      - Wide follower in weak inversion, long simple PMOS pull-up.
-     - row vtoi_headroom_high: 0.168 V at ss, 0.308 at tt, 0.434 at ff (vtoi_dc, schematic); at ss
-       transistors with fast passives 0.131 V (crossing, listed in pending).
+     - row vtoi_headroom_high: 0.193 V at ss, 0.334 at tt, 0.465 at ff (vtoi_dc, extracted core, run
+       of 012193b); at ss transistors with fast passives 0.162 V after the follower went to
+       2.4u/40u (X-3).
    * - R2-1
      - Hot, the steering device leaves saturation near V_L.
      - serious
@@ -83,8 +91,9 @@ of signoff/crossings.toml (X-1, X-2).
    * - R2-2
      - V-to-I OTA output range at both ends.
      - serious
-     - 2u/40u follower; cascoded output branch. See R3-3.
-     - rows vtoi_gate_low (0.182 V at ff), vtoi_headroom_high, vtoi_loop_gain.
+     - 2.4u/40u follower (2u/40u until X-3); cascoded output branch. See R3-3.
+     - rows vtoi_gate_low (0.170 V at ff; 0.158 V at ff_slow_rc), vtoi_headroom_high, vtoi_loop_gain
+       (run of 012193b).
    * - R2-3
      - Start-up row passes in a wrong state.
      - serious
@@ -124,18 +133,20 @@ of signoff/crossings.toml (X-1, X-2).
      - serious
      - Window 0.2 V at code 32 (R_TH 4 units), C_T 4.29 pF, V_H at code 63 is 0.71 V; charge mirror
        48u/12u with 32u/4u cascodes; VBP diode 0.5u/14u.
-     - row saturation_margin: met at tt (0.053 V) and ss (0.057 V); missed at ff, 0.008 V at 25 mV
-       (MND), 0.042 V (MR, 25 mV) and 0.049 V at 400 mV (sinks), pending after three attempts
-       (doc/failures.md); crossings (signoff/crossings.toml): -0.041 V at ff_low_hot.
+     - row saturation_margin (extracted core, run of 012193b): met at tt (0.062 V) and ss (0.057 V);
+       missed at ff, 0.009 V at 25 mV (MND), 0.033 V (MR, 25 mV) and 0.057 V at 400 mV (sinks),
+       pending after three attempts (doc/failures.md); crossings (signoff/crossings.toml): -0.041 V
+       at ff_low_hot, MPOC at V_H, code 63, 25 mV; 0.047 V at ss_fast_rc (MPOC); listed after three
+       attempts on the top of the window (doc/failures.md, X-1).
    * - R3-3
      - ff, 25 mV: OTA output device out of saturation with the gate at 0.18 V; loop gain 29 dB, VIN -
        FB = -1.1 to -1.5 mV.
      - serious
      - Three output-stage changes tried (doc/failures.md); none beat the cascoded branch at ff. Kept,
        and listed.
-     - row vtoi_loop_gain (vtoi_dc, dc loop gain from the error's slope): 47.6 dB tt, 52.1 ss, 28.3
-       ff, pending; crossings (signoff/crossings.toml) 28.5 dB (ff_low_hot), 26.1 dB (ff_slow_rc),
-       51.4 dB (ss_fast_rc).
+     - row vtoi_loop_gain (vtoi_dc, dc loop gain from the error's slope; run of 012193b): 46.1 dB tt,
+       52.4 ss, 25.9 ff (28.3 before X-3), pending; crossings (signoff/crossings.toml) 26.1 dB
+       (ff_low_hot), 23.7 dB (ff_slow_rc), 51.7 dB (ss_fast_rc).
    * - R3-4
      - The delay bench used ideal sources and printed only the mean at code 32.
      - serious
@@ -159,8 +170,13 @@ of signoff/crossings.toml (X-1, X-2).
    * - R3-7
      - No row saw the gain or the zero; trim.py used the wrong k(code).
      - serious
-     - Rows gain_centre and edges_at_zero; trim.py uses (75 + code)/107.
-     - gain and vin_zero benches in the sign-off run; tests/test_vfcmeas.py.
+     - Rows gain_centre and edges_at_zero; trim.py uses (75 + code)/107. edges_at_zero is not met
+       at ff: there, at 85 C, the lv follower and the sinks conduct at V_GS = 0, so the V-to-I can
+       not turn off at VIN = 0. Three attempts (a smaller mirror gate, a constant sink on VC, a
+       leakage-tracking bleed) either stopped it only by the step's phase or cost 10 to 15% of the
+       frequency at 25 mV, ff (doc/failures.md). Listed in signoff/pending.
+     - gain and vin_zero benches in the sign-off run; tests/test_vfcmeas.py. Run of 012193b:
+       gain_centre 789.8 kHz/V; edges_at_zero 0 / 0 / 1 at tt / ss / ff (extracted core).
    * - R3-8
      - Two documentation folders and two review tables.
      - minor
@@ -170,7 +186,10 @@ of signoff/crossings.toml (X-1, X-2).
      - CI cost 10,100 core-seconds.
      - serious
      - Shorter settling windows, one measured period per plateau; core-seconds printed by .ci/run.
-     - the .ci/run of the landing (README).
+       The trim, drift and model benches take a deck already simulated with the same text and
+       includes from a store (scripts/simcache.py, tests/test_simcache.py), so each deck runs once.
+     - clean-clone .ci/run of c0db10d: 1309 s, 7,645 core-seconds (10,639 in the run of 0fbf9de
+       before the store, with the same figures), against 9,000 for the whole run (README).
    * - R3-10
      - Drift from three temperatures missed a minimum near 50 C.
      - serious
@@ -216,16 +235,20 @@ of signoff/crossings.toml (X-1, X-2).
        85 C, slow passives); slow and cold is the ss corner itself.
      - serious
      - The block rows that bear on headroom, loop gain, stability and delay run at these three
-       corners in CI (signoff/crossings.toml, the project's own rows). Three miss and are listed in
-       signoff/pending: saturation_margin and vtoi_loop_gain have the same causes as at ff (three
-       attempts each, doc/failures.md), and vtoi_headroom_high is short where a fast R_T meets slow
-       transistors.
-     - ``signoff run signoff/crossings.toml`` (CI, schematic): discharge_headroom worst 0.160 V
-       (ff_slow_rc, 25 mV); saturation_margin -0.041 V (ff_low_hot, 25 mV), missed; vtoi_gate_low
-       0.169 V (ff_slow_rc); vtoi_headroom_high 0.131 V (ss_fast_rc), missed; vtoi_loop_gain 28.5 /
-       51.4 / 26.1 dB, missed at both ff crossings; V-to-I phase margin at least 75.2 deg, reference
-       loop at least 71.4 deg; mirror loop peaking 0 dB; decision delay 23.4 to 29.2 ns (schematic
-       wincomp).
+       corners in CI (signoff/crossings.toml, the project's own rows). Two miss and are listed in
+       signoff/pending. vtoi_loop_gain has the same cause as at ff. saturation_margin has the ff
+       sinks' leakage and, at 1.08 V, the charge cascode at the top of the window, whose bias does
+       not follow I_T (three attempts each, doc/failures.md). vtoi_headroom_high was short where a
+       fast R_T meets slow transistors, and is met since X-3.
+     - ``signoff run signoff/crossings.toml`` (CI, schematic; runs of 012193b and c0db10d): discharge_headroom
+       worst 0.167 V (ff_slow_rc, 25 mV); saturation_margin -0.041 V (ff_low_hot, 25 mV, MPOC at
+       V_H), -0.024 V (ff_slow_rc, MND) and 0.047 / 0.048 V (ss_fast_rc, MPOC at 25 mV and the sinks at
+       400 mV), missed; three attempts on the charge cascode (VBP raised, mirror doubled, both) each
+       broke MPO or MP3 at 400 mV, figures in doc/failures.md (signoff sim, scratch clone);
+       vtoi_gate_low 0.158 V (ff_slow_rc); vtoi_headroom_high 0.162 V (ss_fast_rc); vtoi_loop_gain
+       26.1 / 51.7 / 23.7 dB (ff_low_hot / ss_fast_rc / ff_slow_rc), missed at both ff crossings;
+       V-to-I phase margin at least 74.6 deg, reference loop at least 71.4 deg; mirror loop peaking
+       0 dB; decision delay 20.8 to 26.3 ns (schematic wincomp).
    * - X-2
      - The other block benches at the same crossings, once, to see whether a block stops working.
      - serious
@@ -246,3 +269,33 @@ of signoff/crossings.toml (X-1, X-2).
        now counts edges from each level's start. mirror_dc at ss_fast_rc: ngspice found no DC
        operating point with VC held (node gr of the reference loop), so that bench gives no figure
        there; the transient start-up at that crossing works (thgen_startup above).
+   * - X-3
+     - ss_fast_rc (ss transistors, fast passives, 1.08 V, -20 C): the follower gate at 400 mV was
+       0.131 V below VDD, against the project row's 0.15 V.
+     - serious
+     - Follower MF from 2u/40u to 2.4u/40u. A wider follower lowers its V_GS more at the top (moderate
+       inversion, ss, cold) than at the bottom (weak inversion, ff, hot), so the span of gate voltages
+       narrows. 2.4u leaves 8 to 12 mV above both vtoi_headroom_high and vtoi_gate_low. The price is
+       2.4 dB of loop gain at 25 mV, ff, a row already open (R3-3).
+     - vtoi_dc at six corners for widths 2, 2.3, 2.4, 2.5 and 3 um (signoff sim, outside CI; table
+       in doc/failures.md), the loops bench at all six corners (V-to-I phase margin at least 73.3
+       deg), then the sign-off runs of 012193b (figures in X-1 and R3-3).
+   * - S-1
+     - The specification binds the nonlinearity on the schematic and with the extracted core.
+       signoff/pievfc.toml judges only the extracted core.
+     - serious
+     - signoff/schematic.toml (kind models) runs the nl bench with every block from its schematic at
+       tt, ss and ff, with the project row nonlinearity_schematic at the specification's 1.5% FS.
+     - CI, run of 012193b: 0.456 / 0.454 / 0.448% FS (tt / ss / ff, schematic) against 0.475 / 0.477 /
+       0.435% FS on the extracted core (signoff/pievfc.toml).
+   * - S-2
+     - The model takes its timing terms from the converter running at 50, 200 and 400 mV. Its
+       agreement at 200 mV (model_agreement, a few ppm) therefore checks how the model assembles
+       them, not whether it predicts.
+     - serious
+     - None to the model. A check at the inputs where no term was taken: ``python3 scripts/model.py
+       against RUN`` runs the model at every input of the nl staircase at each corner, beside the
+       transistors' frequency.
+     - on the clean-clone run of c0db10d (outside CI): worst +0.127% (ff, 100 mV) at the six
+       inputs where no term was taken; the model's nonlinearity 0.512 / 0.503 / 0.409% FS against
+       0.475 / 0.477 / 0.435% FS on the extracted core (tt / ss / ff).

@@ -16,6 +16,9 @@ scaled by the trim DAC, so
 
 less a term 4 t_d f from the comparator's decision delay t_d (about 30 ns).
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), is the reference manual: pins, operating conditions, the trim
+procedure and its timing, and the electrical characteristics with their curves.
+
 ## Block diagram
 
     VIN --> [ota] --GV--> [vtoi: follower, R_T] --ID (I_T)--> [mirror] --ICH (I_T)--------+
@@ -24,59 +27,70 @@ less a term 4 t_d f from the comparator's decision delay t_d (about 30 ns).
     VREF -> [ota] --GR--> [thgen: follower, R19, DAC, R_TH] -> [steer: pair, C_T] <--- VC
              ^ INN <------ FBR ---'  | VHR VLR   bias             ^ VS   ^ VR             |
                                      v                            |      |                |
-                    [wincomp: threshold followers, input stages, bias switch,            |
-                     limited-swing output, level shift] <------------- VC ---------------+
+                    [wincomp: input stages at V_H and V_L, bias switch,                  |
+                     limited-swing output, decision node] <----------- VC ---------------+
                                      | FO
                                      v
                               sg13g2_buf_2 --> FOUT            TRIM[5:0] --> thgen DAC
 
+    pievfc_trim (rtl/pievfc_trim.sv): CLK, RST_N, TRIM_START, FOUT, CODE_IN[5:0], CODE_RD
+                                      --> TRIM[5:0], TRIM_DONE, CODE_SO
+
 ## Results
 
-The figures below come from one clean-clone `.ci/run` on this machine (8 cores), that is from
-`signoff run signoff/pievfc.toml` at tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow resistors and
-capacitors) and ff (1.32 V, 85 C, fast resistors and capacitors). Every whole-converter figure is
-from the schematic: the window comparator is drawn and passes DRC and LVS, but pievfc.toml does
-not yet simulate its extracted netlist (signoff/pending, wincomp-extracted). Trim and drift find the
-code from the DAC equation and confirm it on transistors; the real-number model is not built yet.
+Figures of the clean-clone `.ci/run` of commit c0db10d (2026-12-25, 8 cores); the datasheet gives
+them per corner with the conditions. The netlist column says what was simulated: **extracted** is
+the whole converter with the drawn window comparator taken from its extracted netlist and every
+other block from its schematic; **schematic** has every block from its schematic; **model** is the
+real-number model in Icarus; **RTL**, **flow** and **layout** are the trim controller's bench, its
+routed block and the drawn core's GDS. Corners: tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow passives),
+ff (1.32 V, 85 C, fast passives). Open rows are in signoff/pending with their reasons.
 
 | row | limit | tt | ss | ff | netlist | status |
 |---|---|---|---|---|---|---|
-| frequency at 200 mV, code 32 (kHz) | 158.3 .. 175 at tt, 125 .. 208.3 | 163.7 | 134.4 | 203.9 | schematic | met |
-| duty at 200 mV (%) | 40 .. 60 | 49.2 | 49.2 | 49.3 | schematic | met |
-| nonlinearity, 25 .. 400 mV (% FS) | 1.5 (stretch 0.5 at tt) | 0.49 | 0.49 | 0.49 | schematic | met, stretch met |
-| frequency after trim at 200 mV, 1.2 V, 27 C (%) | +-1.5 | +0.01 (code 30) | -0.44 (code 11) | +0.34 (code 56) | schematic | met |
-| gain sigma, 30 mismatch samples (sigma/mean) | 0.04 | 0.037 | | | schematic | met |
-| mean gain at code 32, 30 samples (kHz/V) | 664 .. 959 (project row) | 795.8 | | | schematic | met |
-| drift after trim, -20 .. 85 C, five temperatures (ppm/C) | 300 (stretch 100) | 30 | 25 | 22 | schematic | met, stretch met |
-| frequency change over 1.08 .. 1.32 V (%) | 0.5 | 0.01 | 0.02 | 0.06 | schematic | met |
-| supply power at 400 mV (uW) | 14 | 12.7 | | | schematic | met |
-| V-to-I loop phase margin, 25 / 400 mV (deg) | 60 | 86 / 73 | 85 / 81 | 89 / 73 | schematic | met |
-| reference loop phase margin (deg) | 60 | 74 | 76 | 72 | schematic | met |
-| start-up, 1 us / 100 us ramp (us) | 50 | 16.6 / 4.0 | 25.6 / 7.4 | 12.0 / 3.9 | schematic | met |
-| V_L above IDIS while discharging, 25 / 400 mV (V) | 0.15 (project row) | 0.195 / 0.277 | 0.215 / 0.285 | 0.166 / 0.259 | schematic | met |
-| saturation margin of the timing-current devices, 25 / 400 mV (V) | 0.05 (project row) | 0.091 / 0.053 | 0.063 / 0.057 | 0.008 / 0.049 | schematic | open at ff |
-| V-to-I dc loop gain at 25 mV (dB) | 40 (project row) | 47.6 | 52.1 | 28.3 | schematic | open at ff |
-| follower gate at 25 mV / headroom at 400 mV (V) | 0.15 (project rows) | 0.238 / 0.308 | 0.288 / 0.168 | 0.182 / 0.434 | schematic | met |
-| mirror nd-ng loop peaking (dB) | 1.25 (project row) | 0 | 0 | 0 | schematic | met |
-| edges while the input is 0 V | 0 (project row) | 1 | 0 | 0 | schematic | open at tt |
-| comparator delay, mean of both edges at 400 mV, code 32 (ns) | 20 .. 40 (signoff/wincomp.toml) | 47.4 | | | extracted | open (31.0 on the schematic, tt, signoff sim) |
-| wincomp DRC errors / LVS | 0 / match | 0 / match | | | layout | met |
-| model against transistors | +-0.5% | | | | | not built |
-| trim logic bench, reset test, flow | 0 | | | | | not built |
+| function_typ: f at 200 mV, code 32 | 158.3 to 175 kHz | 162.9 | | | extracted | met |
+| function: f at 200 mV, code 32 | 125 to 208.3 kHz | 162.9 | 133.65 | 203.14 | extracted | met |
+| duty | 40 to 60 % | 49.02 | 48.94 | 49.11 | extracted | met |
+| nonlinearity, 25 to 400 mV | at most 1.5 % FS (goal 0.5 at tt) | 0.4748 | 0.4766 | 0.4346 | extracted | met, goal met |
+| nonlinearity_schematic (signoff/schematic.toml) | at most 1.5 % FS | 0.4556 | 0.4536 | 0.4479 | schematic | met |
+| trimmed_f200: error at 200 mV after trim, 1.2 V, 27 C; code found on the model and confirmed on transistors | -1.5 to 1.5 % | 0.455 (code 29) | 0.081 (code 10) | 0.028 (code 56) | extracted | met |
+| drift after trim, -20, 0, 27, 50, 85 C, box | at most 300 ppm/C (goal 100) | 11.58 | 9.77 | 17.63 | extracted | met, goal met |
+| supply: f change over 1.08 to 1.32 V | at most 0.5 % | 0.0062 | 0.0574 | 0.0022 | extracted | met |
+| power at 400 mV | at most 14 uW | 13.17 | | | extracted | met |
+| gain_sigma, 30 mismatch samples | at most 0.04 | 0.0270 | | | extracted | met |
+| gain_centre: mean gain of the 30 samples | 664 to 959 kHz/V | 789.8 | | | extracted | met |
+| startup, 1 us / 100 us supply ramp | at most 50 us | 16.47 / 3.916 | 25.22 / 7.076 | 12.0 / 2.917 | extracted | met |
+| vtoi_stability, 25 / 400 mV | at least 60 deg | 86.0 / 73.3 | 85.0 / 79.2 | 89.8 / 73.4 | extracted | met |
+| thgen_stability | at least 60 deg | 73.6 | 75.6 | 71.8 | extracted | met |
+| mirror_loop: peaking of the sink loop | at most 1.25 dB | 0 | 0 | 0 | extracted | met |
+| discharge_headroom, 25 / 400 mV | at least 0.15 V | 0.177 / 0.260 | 0.195 / 0.266 | 0.157 / 0.251 | extracted | met |
+| saturation_margin, 25 / 400 mV | at least 0.05 V | 0.072 / 0.062 | 0.063 / 0.057 | 0.009 / 0.057 | extracted | open at ff |
+| vtoi_gate_low, 25 mV | at least 0.15 V | 0.227 | 0.278 | 0.170 | extracted | met |
+| vtoi_headroom_high, 400 mV | at least 0.15 V | 0.334 | 0.193 | 0.465 | extracted | met |
+| vtoi_loop_gain, 25 mV | at least 40 dB | 46.1 | 52.4 | 25.9 | extracted | open at ff |
+| edges_at_zero: edges after VIN steps to 0 V | 0 | 0 | 0 | 1 | extracted | open at ff |
+| code_step_settle / code_step_gap | 2 periods / 1.25 | 2 / 0.877 | | | extracted | met |
+| model_agreement: model against transistors at 200 mV | -0.5 to 0.5 % | 0.0004 | 0.000003 | 0.0007 | model, extracted | met |
+| logic_bench / logic_reset | 0 / 0 failures | 0 / 0 (tt, ss and ff plants in one run) | | | RTL | met |
+| flow_setup_slack / flow_hold_slack / flow_violations, 5% derate | at least 0 ns / 0 ns / 0 | 4.639 ns / 0.096 ns / 0 (slow and fast stdcell corners) | | | flow | met |
+| latchup_tie_distance (LU.b) | at most 20 um | 11.47 | | | layout | met |
+| wide_metal_space: worst spacing margin | at least 0 um | 2.0 | | | layout | met |
+| delay of the window comparator (signoff/wincomp.toml) | 20 to 40 ns | 29.48 | 35.56 | 21.01 | extracted | met |
+| wincomp DRC / LVS (signoff/wincomp.toml) | 0 errors / match | 0 / match | | | layout | met |
 
-The figure below is made by scripts/plot_datasheet.py (make plots) from the nl runs of that sign-off run: the
-frequency against input at code 32, and its deviation from the least-squares line, whose bow is
-the comparator delay's 4 t_d f term. It was made on the earlier design and has not been redrawn.
+The block rows at the crossings of the ranges (signoff/crossings.toml, schematic; ff_low_hot = ff,
+1.08 V, 85 C; ss_fast_rc = ss transistors, fast passives, 1.08 V, -20 C; ff_slow_rc = ff
+transistors, slow passives, 1.32 V, 85 C):
 
-![transfer](doc/transfer.png)
-
-The drawn window comparator, rendered from the GDS by layout/plot.py:
-
-![wincomp](doc/wincomp_layout.png)
-
-The open items are listed in signoff/pending; the review of the plan and its runs is in
-doc/design_review.rst, and design failures with their fixes in
-doc/failures.md.
+| row | limit | ff_low_hot | ss_fast_rc | ff_slow_rc | netlist | status |
+|---|---|---|---|---|---|---|
+| discharge_headroom, 25 / 400 mV | at least 0.15 V | 0.181 / 0.276 | 0.224 / 0.296 | 0.167 / 0.258 | schematic | met |
+| saturation_margin, 25 / 400 mV | at least 0.05 V | -0.041 / 0.031 | 0.047 / 0.048 | -0.024 / 0.052 | schematic | open |
+| vtoi_gate_low / vtoi_headroom_high | at least 0.15 V | 0.171 / 0.222 | 0.288 / 0.162 | 0.158 / 0.498 | schematic | met |
+| vtoi_loop_gain, 25 mV | at least 40 dB | 26.1 | 51.7 | 23.7 | schematic | open at ff_low_hot, ff_slow_rc |
+| vtoi_stability / thgen_stability, worst | at least 60 deg | 74.6 / 72.5 | 81.7 / 71.4 | 76.0 / 76.1 | schematic | met |
+| mirror_loop | at most 1.25 dB | 0 | 0 | 0 | schematic | met |
+| delay | 20 to 40 ns | 20.75 | 26.29 | 23.61 | schematic | met |
 
 ## Blocks
 
@@ -95,6 +109,7 @@ layout supplies the real loads.
 | wincomp | VDD VSS VC VHR VLR VS VR FO IBC IBO | NMOS stage at V_H (gate on VHR), PMOS stage at V_L (gate on VLR), NMOS bias switch, decision node with a weak keeper and inverters, VS switched between taps of a static rppd ladder around VR, rail-to-rail FO (high while charging) |
 | thgen | VDD VSS G FB VHR VLR TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IBV IBR IBC IBO VBP | follower onto R19 (800 kOhm), PMOS mirror, 6-bit current-steering DAC (107 unit fingers, 75 fixed; off fingers go to VLR), R_TH (4 units) over R_OFF (7 units, carrying all 138 fingers, so V_L = 0.45 V at every code), four 250 nA bias sinks, VBP, level-sensing start-up |
 | pievfc | VDD VSS VIN VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FOUT | the macro (spice/pievfc.spice) |
+| pievfc_trim | CLK RST_N TRIM_START FOUT CODE_IN[5:0] CODE_RD TRIM[5:0] TRIM_DONE CODE_SO | the trim controller (rtl/pievfc_trim.sv, synthesisable SystemVerilog, one clock): successive approximation on 16-period counts, timeout, fail bit, serial read-out |
 
 Ports differ from the plan in three places. TRIM[5:0] is written as six ports TRIM5 (MSB) to
 TRIM0. The mirror's VBN pin is driven by VR, because its sink reference is a replica of the
@@ -110,38 +125,43 @@ kept; they are edited as xschem sources.
 On a fresh machine:
 
     make sim       # whole converter at CORNER=tt, VIN=0.2: frequency, duty and supply power
-    make test      # own measurement tests, then the sign-off run
+    make test      # own measurement tests (make unit), then the sign-off runs (make signoff)
 
 `make sim CORNER=ss VIN=0.3` picks another corner and input. `make sweep CORNER=ff` runs the
-real-number model (model/pievfc_model.sv, parameters from block benches at that corner) over 25 to
-400 mV and -20 to 85 C and writes build/sweep/. `make trim CORNER=ss` runs the trim bench at that
-corner's process, 1.2 V, 27 C: the model's parameters from the block benches, the search of
-rtl/pievfc_trim.sv around the model in Icarus, the code it finds confirmed on transistors at 200 mV,
-and the input staircase at that code (gain, offset and error against 833.3 kHz/V after trim).
-layout/wincomp.py draws the core with the kit's PCells (KLayout), `make core-lvs` runs its DRC and
-LVS, and layout/plot.py renders doc/wincomp_layout.png. scripts/layout_rules.py measures LU.b and
-the wide-metal spacing on a GDS; its tests run in `make unit`. rtl/pievfc_trim.sv is the trim
-controller (ports as in the plan, no addition); flow/ takes it through the stock OpenROAD flow
-(ihp-sg13g2), and benches/rtl/ holds its self-checking Icarus benches.
+real-number model (model/pievfc_model.sv, with parameters from block benches at that corner) over 25
+to 400 mV and -20 to 85 C. It prints the nonlinearity and drift it finds and writes
+build/sweep/model_ff.csv, labelled as the model's. `make trim CORNER=tt` runs the trim bench at
+that corner's process, 1.2 V and 27 C. rtl/pievfc_trim.sv searches the code around the model in
+Icarus, the code is confirmed on transistors at 200 mV, and the input staircase is run at that code.
+`make core-lvs` draws the window comparator (layout/wincomp.py, the kit's PCells in KLayout) and runs
+its DRC and LVS. `make plots` redraws the datasheet's curves from build/signoff/pievfc. `python3
+scripts/model.py against build/signoff/pievfc` compares the model with the transistors' nl staircase.
+scripts/layout_rules.py measures LU.b and the wide-metal spacing on a GDS. flow/ takes the trim
+controller through the stock OpenROAD flow (ihp-sg13g2), and benches/rtl/ holds its self-checking
+Icarus benches.
 
-The project needs the machine's `signoff` command, which runs every bench of
-signoff/pievfc.toml at the three corners and judges each figure against the locked limits;
-signoff/wincomp.toml judges the drawn core (DRC, LVS, its delay row on the extracted netlist) and
-signoff/crossings.toml the block rows at the crossings of the supply, temperature and process
-ranges. Only a
-run whose last line is SIGNOFF PASS is signed off. A figure not yet met, and every part not built
-yet, stands in signoff/pending, which `make signoff` prints before the run.
+The project needs the machine's `signoff` command. It runs every bench of a configuration at its
+corners and judges each figure against the locked limits. signoff/pievfc.toml is the converter
+(whole-converter rows on the extracted core, the model, the trim logic and its flow, the layout
+rules). signoff/wincomp.toml is the drawn core (DRC, LVS, and its delay row on the extracted netlist).
+signoff/crossings.toml holds the block rows at the crossings of the supply, temperature and process
+ranges. signoff/schematic.toml holds the nonlinearity on the schematic core. **Only a run whose last
+line is SIGNOFF PASS is signed off.** A run that ends SIGNOFF OPEN failed only on items listed in
+signoff/pending, which `make signoff` prints before the runs: figures not yet met, each with its
+best figure and its recorded attempts.
 
-The last clean-clone `.ci/run` (netlisting, drawing the core, the unit tests, and the sign-off
-runs of signoff/wincomp.toml, signoff/crossings.toml and signoff/pievfc.toml with their planted
-faults) took 1,137 s on 8 cores and 6,617 core-seconds (user and system time of all children, which
-`.ci/run` prints at its end), against a budget of 9,000. wincomp ended SIGNOFF PASS (delay 29.5 /
-35.5 / 21.0 ns on the extracted core), crossings SIGNOFF OPEN, and pievfc SIGNOFF FAIL on three
-items not then in signoff/pending: discharge_headroom at ff, 25 mV (0.149985 V against 0.15 V on
-the extracted core), model_agreement (no value at ss: the model bench's DC deck found no operating
-point on the extracted core) and so its fault model_no_delay. Those three now stand in
-signoff/pending; the run was not repeated after that change. The Results table below is from the
-run before this one, on the schematic core, and has not been redrawn from this run.
+CI's cost: the clean-clone `.ci/run` of commit c0db10d (2026-12-25, 8 cores) took 1309 s and
+7,645 core-seconds, the user and system time of everything it started, which `.ci/run` prints on
+its last line. That is 2.1 core-hours, under the 2.5 core-hours (9,000 core-seconds) that the whole run is
+allowed; on a 2-core machine it would take about 64 minutes of its 120. Its verdicts: signoff/wincomp.toml
+SIGNOFF PASS, signoff/crossings.toml SIGNOFF OPEN (saturation_margin and vtoi_loop_gain, listed),
+signoff/schematic.toml SIGNOFF PASS, signoff/pievfc.toml SIGNOFF OPEN (saturation_margin,
+vtoi_loop_gain and edges_at_zero at ff, listed). The command benches trim, drift and model run their
+ngspice decks through scripts/simcache.py. It keeps each finished run in build/simcache, keyed by the
+text of the deck and of every file it includes. So the trim and drift benches at one process, the
+model bench at tt and the model fault's run each simulate a deck only once. The run of 0fbf9de,
+before the store, gave the same figures in 2062 s and 10,639 core-seconds.
 
-Where the plan named a package the machine serves, it is used as named; xschem, ngspice and
-signoff come with the machine, and pytest and matplotlib (for the plot only) come from PyPI.
+Where the plan named a package the machine serves, it is used as named. xschem, ngspice, KLayout,
+Icarus, OpenROAD and signoff come with the machine. pytest and matplotlib (for the plots) come from
+PyPI.

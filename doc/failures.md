@@ -316,3 +316,42 @@ converged once ngspice had more DC iterations than its defaults (itl1 100 and it
 held currents by at most 1.3e-4 of their value, which is within the run's reltol of 1e-4 (copies of
 the deck on the run's tt netlist, outside CI). A shunt of 1 TOhm on every node (rshunt) also
 converged at ff, 70 C, but it adds a conductance to the circuit. It was not kept.
+
+## Saturation margin at the 1.08 V crossings: the charge cascode at V_H and the sinks (three attempts)
+
+The crossings' saturation_margin misses for more than the ff sink leakage above. Per device, worst of
+V_H and V_L at codes 0 and 63 (wincomp_margin; the three crossings on the schematic, ss and ff on the
+extracted core; signoff sim in a scratch clone of c0db10d, outside CI, the same figures as that
+commit's clean-clone run):
+
+| device | ff_low_hot 25 / 400 mV | ss_fast_rc 25 / 400 mV | ff_slow_rc 25 / 400 mV | ss 25 / 400 mV |
+|---|---|---|---|---|
+| MPOC (charge cascode, at V_H, code 63) | -0.041 / 0.042 | 0.047 / 0.107 | 0.210 / 0.294 | 0.063 / 0.123 |
+| MPO, MP3 (charge mirror) | 0.172 / 0.062 | 0.157 / 0.051 | 0.159 / 0.053 | 0.141 / 0.057 |
+| MNS1, MNS2 (sinks, at V_L) | 0.143 / 0.031 | 0.135 / 0.048 | 0.158 / 0.054 | 0.164 / 0.082 |
+| MND (reference sink) | 0.009 / 0.075 | 0.159 / 0.087 | -0.024 / 0.095 | 0.188 / 0.119 |
+
+At 1.08 V the top of the window at code 63 (V_H = 0.708 V) leaves 0.372 V for MPO and MPOC in series.
+VBP comes from a diode fed a fixed 125 nA, so the split between the two does not follow I_T. At
+25 mV, hot, the mirror runs deep in weak inversion and MPO takes about 0.17 V above its vdss, while
+MPOC is starved. At 400 mV MPO has only 0.05 to 0.06 V to spare. At the bottom, the sinks at 400 mV
+and 1.08 V share the 0.45 V under V_L with MR, as above.
+
+First attempt: raise VBP (diode MVP 0.5u/14u to 2u/14u). MPOC then has at least 0.080 V everywhere,
+but MPO, MPI and MP3 fall to -0.046 to -0.063 V at 400 mV at every corner. Reverted.
+
+Second attempt: halve the mirror's vdss at 400 mV by doubling MPI, MPO and MP3 to 96u/12u. MPO at
+400 mV gains only 7 to 8 mV (0.077 V at ss_fast_rc, 0.060 at ff_slow_rc, 0.070 at ff_low_hot); the
+top needs 0.09 V at ff_low_hot. Reverted.
+
+Third attempt: the wider mirror with VBP raised a little (MVP 0.6u/14u). MPOC at ss_fast_rc
+reaches 0.066 V. But MPO and MP3 fall to 0.047 to 0.048 V at 400 mV at ss and ss_fast_rc, and MPOC
+at ff_low_hot is still -0.022 V. So the ss corner would miss a row it meets now. Reverted.
+
+No fixed VBP serves both ends of the input range at 1.08 V: MPOC at 25 mV needs 3 mV (ss_fast_rc)
+to 91 mV (ff_low_hot) more, and MPO at 400 mV can give 1 to 12 mV. A bias that tracks I_T
+was dropped earlier (above). The way out is a lower V_H at code 63, which means a narrower window
+and a larger C_T. R_TH at 3 units in place of 4 would gain 65 mV at code 63. MPOC at ff_low_hot
+would still be 0.024 V, so that alone would not be enough. It would also make the offsets and
+kickback larger against the window. Not tried. The crossings' row stays in signoff/pending with
+these figures.

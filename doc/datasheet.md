@@ -1,0 +1,253 @@
+# pievfc: microwatt voltage-to-frequency converter, IHP SG13G2
+
+Reference manual of the pievfc hard macro and its trim controller pievfc_trim.
+
+## 1. Description
+
+pievfc turns an input voltage of 25 to 400 mV into a rail-to-rail square wave whose frequency is
+833.3 kHz/V times the input (20.8 to 333 kHz), for a digital block that counts it. It runs from a
+single 1.08 to 1.32 V supply over -20 to 85 C on the kit's sg13_lv devices, takes its scale from an
+external reference voltage VREF (0.4 V), and is trimmed in production by a 6-bit code that scales
+its threshold window from 75/107 to 138/107 of the nominal.
+
+The converter is a current-controlled multivibrator on the window-comparator technique of 'High
+Precision Voltage-to-Frequency Converter' (Cai and Filanovsky). An OTA and an NMOS source follower
+force VIN across R_T, so the timing current is I_T = VIN/R_T. The timing capacitor C_T charges at
+I_T and discharges at a net I_T, through a steered 2 I_T. A window comparator with two complementary
+input stages switches its bias between the stages with the same limited-swing signal (VS about VR)
+that steers 2 I_T, so the capacitor swings between V_L and V_H. The window V_H - V_L is a reference
+current VREF/R19 in R_TH, scaled by the trim DAC, so that
+
+    f = VIN R19 / (2 R_T C_T VREF R_TH k(code)) - (4 t_d f^2 term),   k(code) = (75 + code)/107
+
+where t_d (about 30 ns) is the comparator's decision delay, which bends the transfer downwards at
+full scale. The frequency's temperature drift follows R_T C_T against R_TH/R19, a ratio of matched
+resistors; R_T is rppd with a 7% rhigh segment to cancel its first-order tempco.
+
+## 2. Block diagram
+
+    VIN --> [ota] --GV--> [vtoi: follower, R_T] --ID (I_T)--> [mirror] --ICH (I_T)--------+
+             ^ INN <---------- FBV -------'                      | IDIS (2 I_T)           |
+                                                                 v                        v
+    VREF -> [ota] --GR--> [thgen: follower, R19, DAC, R_TH] -> [steer: pair, C_T] <--- VC
+             ^ INN <------ FBR ---'  | VHR VLR   bias             ^ VS   ^ VR             |
+                                     v                            |      |                |
+                    [wincomp: input stages at V_H and V_L, bias switch,                  |
+                     limited-swing output, decision node] <----------- VC ---------------+
+                                     | FO
+                                     v
+                              sg13g2_buf_2 --> FOUT            TRIM[5:0] --> thgen DAC
+
+    pievfc_trim (SystemVerilog, digital domain):
+    CLK, RST_N, TRIM_START, FOUT, CODE_IN[5:0], CODE_RD --> TRIM[5:0], TRIM_DONE, CODE_SO
+
+The window comparator (wincomp) is the drawn core (layout/wincomp.py); every other block is
+simulated from its xschem schematic.
+
+## 3. Pins
+
+### pievfc (analog macro)
+
+| pin | direction | description |
+|---|---|---|
+| VDD | supply | 1.08 to 1.32 V |
+| VSS | supply | ground |
+| VIN | input | 25 to 400 mV; a PMOS OTA gate, no dc input current; characterised through 10 kOhm and 1 pF |
+| VREF | input | 0.4 V reference from the system; a PMOS OTA gate; characterised through 10 kOhm and 1 pF; scales the window, so the frequency is inversely proportional to it |
+| TRIM5 .. TRIM0 | input | trim code, CMOS levels, TRIM5 the MSB; from pievfc_trim's TRIM[5:0] |
+| FOUT | output | rail-to-rail square wave, high while the timing capacitor charges; drives a flip-flop clock pin and 10 fF (sg13g2_buf_2 output) |
+
+### pievfc_trim (trim controller, rtl/pievfc_trim.sv)
+
+| pin | direction | description |
+|---|---|---|
+| CLK | input | 32 MHz reference clock from the tester; may be held still outside a search and a read-out |
+| RST_N | input | asynchronous reset, active low; its release is synchronised to CLK |
+| TRIM_START | input | a rising edge starts a search; asynchronous, two-flop synchroniser |
+| FOUT | input | the converter's output; asynchronous, two-flop synchroniser |
+| CODE_IN[5:0] | input | stored code (fuses or a register); drives TRIM combinationally from reset until a search starts |
+| CODE_RD | input | high: CODE_SO shifts out the code and the fail bit; synchronous to CLK |
+| TRIM[5:0] | output | code to the macro's TRIM5 .. TRIM0 |
+| TRIM_DONE | output | high when a search has ended; always rises, also with FOUT static |
+| CODE_SO | output | serial read-out: TRIM[5] .. TRIM[0] of the found code, then FAIL, one bit per CLK |
+
+## 4. Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.08 | 1.2 | 1.32 | V |
+| junction temperature | -20 | 27 | 85 | C |
+| input VIN | 25 | | 400 | mV |
+| reference VREF | | 0.4 | | V |
+| FOUT load | | kit flip-flop clock pin + 10 fF | | |
+| trim clock CLK | | 32 | | MHz |
+
+The converter was also run outside these ranges, recorded outside the locked rows: VIN stepped to
+0 V and back (bench vin_zero), VREF arriving after VDD (bench vref_late), a code change while
+converting (bench code_step).
+
+## 5. Trim procedure
+
+The part is trimmed at 200 mV input, 1.2 V, 27 C, against a target of 166.67 kHz:
+
+1. Hold VIN at 200 mV and VREF at 0.4 V; run CLK at 32 MHz; pulse RST_N low.
+2. Raise TRIM_START. pievfc_trim searches the code by successive approximation over bits 5 to 0,
+   then measures code + 1 (saturating at 63) and keeps whichever count lies nearer 3072. Each
+   measurement counts CLK cycles over 16 FOUT periods (target 16 x 32 MHz / 166.67 kHz = 3072),
+   after discarding the period in progress at the code change and the first whole period.
+3. Wait for TRIM_DONE. A measurement takes 18 periods, about 108 us at the target; a search is at
+   most 8 measurements, about 0.9 ms on a trimmable part. A FOUT that stops or runs below about
+   8 kHz ends each measurement on a timeout of 16384 cycles (512 us), so a search ends within
+   8 x 512 us = 4.1 ms in any case.
+4. Raise CODE_RD and sample CODE_SO at the next seven rising CLK edges: TRIM[5] (first) to TRIM[0],
+   then FAIL. FAIL is set when any measurement timed out or its count saturated (8191), or when the
+   chosen code's count lies more than 46 counts (1.5%) from 3072; a part beyond the trim range ends
+   with FAIL set and the code at that end of the range.
+5. Store the code (fuses or a register) and drive it on CODE_IN; after a reset TRIM follows CODE_IN
+   with CLK held still.
+
+The search is run in sign-off around the real-number model (bench trim: model parameters from the
+block benches at each corner, the search in Icarus, the code confirmed on transistors at 200 mV).
+
+## 6. Electrical characteristics
+
+Every figure here is a simulation. None is a measurement of silicon. Each table names its run and
+its netlist:
+
+- **extracted**: the whole converter on transistors, with the drawn window comparator (wincomp)
+  taken from its extracted netlist (Magic, through `signoff`), and every other block from its
+  xschem schematic with estimated wire loads. These are the sign-off figures.
+- **schematic**: the same benches with every block from its schematic (signoff/schematic.toml).
+- **model**: the real-number model (model/pievfc_model.sv in Icarus), with the parameters that the
+  model bench measured from block benches at the same corner on the extracted netlist.
+
+All come from one clean-clone `.ci/run` of commit c0db10d on 8 cores (2026-12-25), unless a row
+says otherwise. Corners: tt (1.2 V, 27 C), ss (ss transistors, slow resistors and capacitors,
+1.08 V, -20 C), ff (ff transistors, fast resistors and capacitors, 1.32 V, 85 C). VIN and VREF are
+driven through 10 kOhm and 1 pF. FOUT drives a flip-flop's clock pin and 10 fF. The trim code is 32
+(mid-range) unless the row says trimmed.
+
+### 6.1 Main figures (extracted)
+
+Generated by `python3 scripts/plot_datasheet.py --table build/signoff/pievfc` from the figures and row status in report.json and from the bench logs of sign-off run build/signoff/pievfc, commit c0db10d (report.json of 2026-12-25 03:03); not edited by hand.
+
+| Parameter | Min | Typ | Max | Unit | Limit | Status | Bench |
+|---|---|---|---|---|---|---|---|
+| frequency at 200 mV, code 32, before trim | 133.65 (ss) | 162.9 | 203.14 (ff) | kHz | 125 to 208.3; 158.3 to 175 at tt | pass, pass | conv (post.log) |
+| output duty cycle at 200 mV | 48.94 (ss) | 49.02 | 49.11 (ff) | % | 40 to 60 | pass | conv (post.log) |
+| nonlinearity, 25 to 400 mV, code 32 | 0.4346 (ff) | 0.4748 | 0.4766 (ss) | % FS | at most 1.5; goal at most 0.5 at tt | pass, goal met | nl (post.log) |
+| frequency error at 200 mV after trim (1.2 V, 27 C) | 0.02779 (ff) | 0.4552 | 0.4552 (tt) | % | -1.5 to 1.5 | pass | trim (command.log) |
+| drift after trim, -20 to 85 C, box method (1.2 V, 27 C) | 9.77 (ss) | 11.58 | 17.63 (ff) | ppm/C | at most 300; goal at most 100 | pass, goal met | drift (command.log) |
+| supply sensitivity, (fmax - fmin)/f(1.2 V) over 1.08, 1.2 and 1.32 V, at 200 mV | 0.002212 (ff) | 0.006198 | 0.05737 (ss) | % | at most 0.5 | pass | supply (post.log) |
+| supply power at 400 mV input | - | 13.1668 | - | uW | at most 14 at tt | pass | power (run.log) |
+| start-up time from VDD = 1.08 V to the second output edge (ramp 1 us) | 12 (ff) | 16.47 | 25.22 (ss) | us | at most 50 | pass | startup (post.log) |
+| start-up time from VDD = 1.08 V to the second output edge (ramp 100 us) | 2.917 (ff) | 3.916 | 7.076 (ss) | us | at most 50 | pass | startup (post.log) |
+
+Corners: tt = tt process, 1.2 V, 27 C; ss = ss process, 1.08 V, -20 C; ff = ff process, 1.32 V, 85 C. Typ is tt; min and max are over the corners, with the corner in brackets. A condition in brackets after the parameter replaces the corner's supply and temperature (trim and drift at each process); the supply bench sweeps the supply at each corner's process and temperature.
+Every bench above simulated the whole converter on transistors: extracted wincomp core, other cells schematic.
+
+### 6.2 The three views
+
+Frequency at 200 mV and nonlinearity over 25 to 400 mV (nl bench: nine inputs, one steady period
+each), code 32.
+
+| corner | f at 200 mV, kHz: schematic / extracted / model | nonlinearity, % FS: schematic / extracted / model |
+|---|---|---|
+| tt | 163.47 / 162.946 / 162.904 | 0.4556 / 0.4748 / 0.5117 |
+| ss | 134.188 / 133.652 / 133.647 | 0.4536 / 0.4766 / 0.503 |
+| ff | 203.589 / 203.163 / 203.145 | 0.4479 / 0.4346 / 0.4085 |
+
+The schematic and extracted columns come from the sign-off run (signoff/schematic.toml and
+signoff/pievfc.toml). The model column comes from `python3 scripts/model.py against
+build/signoff/pievfc` on that run, outside CI. It runs the model at each of the nl bench's inputs
+with that corner's parameter file.
+
+The model takes its timing terms (ramp slopes, the excursion beyond the thresholds and the
+comparator's delays) from the converter running at 50, 200 and 400 mV. Its agreement at 200 mV
+(row model_agreement: +0.0004, +0.000003 and +0.0007% at tt, ss and ff) checks how the model
+assembles those terms, not a prediction. At the six inputs where no term was taken, it stays within
+0.13% of the transistors (worst +0.127%, ff, 100 mV; `python3 scripts/model.py against` on the same
+run).
+
+### 6.3 Transfer after trim
+
+Trim bench (extracted), at each process at 1.2 V and 27 C. The code is found by the trim controller
+on the model, then confirmed on transistors at 200 mV. The input staircase is then run at that
+code. Gain and offset are those of the least-squares line. The error is against the ideal
+833.3 kHz/V line, in percent of reading.
+
+| process | code | f at 200 mV | gain | offset | nonlinearity | error at 25 / 200 / 400 mV |
+|---|---|---|---|---|---|---|
+| tt | 29 | 167.426 kHz (+0.455%) | 814.17 kHz/V | +3.336 kHz | 0.478% FS | +6.23 / +0.457 / -1.77% |
+| ss | 10 | 166.802 kHz (+0.081%) | 809.10 kHz/V | +3.590 kHz | 0.546% FS | +5.75 / +0.090 / -2.37% |
+| ff | 56 | 166.713 kHz (+0.028%) | 811.69 kHz/V | +3.312 kHz | 0.405% FS | +8.17 / +0.028 / -2.00% |
+
+The error at 25 mV is an offset, not a nonlinearity: the residual there is under 0.5% of full
+scale. Two effects raise f at the bottom of the range against 200 mV, where the trim sets it. The
+V-to-I loop's own error is VIN - FB = -0.62 mV at 25 mV, tt (vtoi_dc, extracted), which is 2.5% of
+the reading. The comparator's overshoot past each threshold grows with the ramp's slope, so the
+timing node's excursion is 0.2034 V at 50 mV against 0.2076 V at 200 mV (model bench, tt). The
+comparator's decision delay works the other way at the top: its 4 t_d f term lowers the gain of the
+best-fit line and gives the -1.8 to -2.4% at 400 mV.
+
+### 6.4 Other characteristics
+
+| parameter | tt | ss | ff | view | bench |
+|---|---|---|---|---|---|
+| mean gain at code 32, 30 mismatch samples (row gain_centre, 664 to 959 kHz/V) | 789.8 kHz/V (744.3 to 827.7) | | | extracted | gain |
+| gain spread sigma/mean, 30 samples (row gain_sigma, at most 0.04) | 0.0270 | | | extracted | gain |
+| smallest trim margin of the 30 samples: how far codes 0 and 63 reach past the nominal gain | 23.0% | | | extracted | gain |
+| f at 200 mV at code 0 / 32 / 63 | 228.8 / 162.9 / 127.4 kHz | | | extracted | code_step |
+| settling after a code step in mid-period, 32 to 0, 0 to 32, 32 to 63 (row code_step_settle) | 1 / 2 / 2 periods | | | extracted | code_step |
+| V-to-I error VIN - FB at 25 / 200 / 400 mV | -0.62 / -0.28 / +0.07 mV | -0.36 / -0.06 / +0.36 mV | -1.49 / -0.57 / -0.08 mV | extracted | vtoi_dc |
+| V-to-I dc loop gain at 25 mV (row vtoi_loop_gain, at least 40 dB) | 46.1 dB | 52.4 dB | 25.9 dB | extracted | vtoi_dc |
+| V-to-I loop phase margin, 25 / 400 mV | 86.0 / 73.3 deg | 85.0 / 79.2 deg | 89.8 / 73.4 deg | extracted | loops |
+| reference loop phase margin | 73.6 deg | 75.6 deg | 71.8 deg | extracted | loops |
+| sink loop peaking (mirror), 25 and 400 mV | 0 dB | 0 dB | 0 dB | extracted | mirror_loop |
+| comparator decision delay at 400 mV, code 32: at V_H / at V_L / mean | 29.75 / 29.21 / 29.48 ns | 33.87 / 37.24 / 35.56 ns | 27.41 / 14.60 / 21.01 ns | extracted | wincomp_delay (signoff/wincomp.toml) |
+| longest edge over codes 0, 32, 63 | 30.65 ns (code 0) | 37.39 ns (code 63) | 27.91 ns (code 0) | extracted | wincomp_delay |
+| discharge headroom V_L - IDIS, 25 / 400 mV (row discharge_headroom, at least 0.15 V) | 0.177 / 0.260 V | 0.195 / 0.266 V | 0.157 / 0.251 V | extracted | wincomp_margin |
+| least saturation margin of the timing devices, 25 / 400 mV (row saturation_margin, at least 0.05 V) | 0.072 / 0.062 V | 0.063 / 0.057 V | 0.009 / 0.057 V | extracted | wincomp_margin |
+| supply power at 400 mV | 13.17 uW | | | extracted | power |
+| model against transistors at 200 mV, code 32 (row model_agreement) | +0.0004% | +0.000003% | +0.0007% | model, extracted | model |
+| edges after VIN steps to 0 V (row edges_at_zero) | 0 | 0 | 1 | extracted | vin_zero |
+| f after VIN returns to 200 mV, against before | -0.00001% | -0.000004% | -0.0002% | extracted | vin_zero |
+
+VIN = 0 lies outside the input range. The vin_zero bench holds VIN at 0 V for 60 us. At tt and ss
+the last output edge came 5.5 and 4.7 us after the step. But the output slows down there; it does not stop.
+An earlier probe at tt (schematic core, 2u/40u follower, outside CI) showed FB settling at 1.9 mV, where the follower
+still conducts 2.7 nA, so the converter runs on at about 1.6 kHz. At ff (85 C) the lv NMOS devices
+conduct at V_GS = 0, so the V-to-I cannot turn off. There a rising edge came 30.7 us after the step, past the
+bench's 20 us allowance, and a
+probe of the deck showed the output running on at roughly 13 kHz (outside CI; doc/failures.md). The
+row edges_at_zero is open (signoff/pending). In every case, once VIN returns to 200 mV, the
+frequency matches the frequency before the step within 0.001% (two edges skipped).
+
+Period jitter and noise are not characterised: no .noise estimate has been made.
+
+### 6.5 Curves
+
+Drawn by `python3 scripts/plot_datasheet.py RUN doc` (make plots) from the sign-off run above. Every
+point is measured again from the benches' waveforms and checked against the figure the bench printed.
+
+Transfer at code 32 at each corner, and the residual from each corner's least-squares line
+(extracted, nl bench):
+
+![transfer](transfer.png)
+
+Frequency against temperature after trim at 27 C (extracted, drift bench at each process, 1.2 V):
+
+![drift](drift.png)
+
+Frequency against trim code at 200 mV. The points are transistors (code_step bench at tt, and the
+trimmed code of each process from the trim bench). The line is the model at tt:
+
+![code](code.png)
+
+Start-up from a 1 us and a 100 us supply ramp at each corner (extracted, startup bench):
+
+![startup](startup.png)
+
+The drawn window comparator, rendered from the GDS by layout/plot.py:
+
+![wincomp](wincomp_layout.png)
