@@ -51,7 +51,7 @@ trim: netlist layout
 # the real-number model over 25..400 mV and -20..85 C at CORNER's process and supply: the model bench at the
 # corner (its parameter file, header and netlist), then the block benches at each temperature, two ngspice
 # runs at a time; prints the nonlinearity and the drift, and writes the points to build/sweep/model_CORNER.csv
-sweep: netlist
+sweep: netlist layout
 	signoff sim $(CONFIG) model --corner $(CORNER)
 	python3 scripts/model.py sweep build/signoff/$(basename $(notdir $(CONFIG))).sim.model $(CORNER)
 
