@@ -443,7 +443,7 @@ def header_at(header, folder, vdd=None, temp=None):
     return path
 
 
-def ngspice(folder, name, header, netlist, body, params=""):
+def ngspice(folder, name, header, netlist, body, params="", timeout=TIMEOUT):
     """Run one deck: the header, the netlist signoff supplies (its cells come first, so the bench's own
     copies are ignored), then the bench. A deck already simulated with the same text and includes (the
     trim and drift benches at one process, the model bench's fault run) is taken from scripts/simcache.py's
@@ -453,7 +453,7 @@ def ngspice(folder, name, header, netlist, body, params=""):
     with open(deck, "w") as handle:
         handle.write(f"* {name}\n.include {header}\n.include {netlist}\n.include {body}\n{params}.end\n")
     try:
-        returncode, log, _ = simcache.run(deck, folder, TIMEOUT)
+        returncode, log, _ = simcache.run(deck, folder, timeout)
     except subprocess.TimeoutExpired:
         raise MeasureError(f"ngspice timed out on {deck}") from None
     with open(os.path.join(folder, name + ".log"), "w") as handle:

@@ -107,14 +107,18 @@ def _snapshot(folder):
     return found
 
 
+def _simulate(simulator, deck, folder, timeout):
+    done = subprocess.run([simulator, "-b", deck], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    return done.returncode, done.stdout + done.stderr
+
+
 def run(deck, folder, timeout, simulator="ngspice", store=None):
     """Run `simulator -b deck` in `folder`, or take the stored run of the same key: (returncode, log, hit).
     A time-out raises subprocess.TimeoutExpired, as subprocess.run does."""
     store = store or STORE
     key = deck_key(deck, folder, simulator)
     if key is None:
-        done = subprocess.run([simulator, "-b", deck], cwd=folder, capture_output=True, text=True, timeout=timeout)
-        return done.returncode, done.stdout + done.stderr, False
+        return (*_simulate(simulator, deck, folder, timeout), False)
     os.makedirs(store, exist_ok=True)
     entry = os.path.join(store, key)
     with open(entry + ".lock", "w") as lock:
@@ -131,10 +135,9 @@ def run(deck, folder, timeout, simulator="ngspice", store=None):
             except (OSError, KeyError, ValueError, TypeError):
                 shutil.rmtree(entry, ignore_errors=True)  # a damaged entry is simulated again
         before = _snapshot(folder)
-        done = subprocess.run([simulator, "-b", deck], cwd=folder, capture_output=True, text=True, timeout=timeout)
-        log = done.stdout + done.stderr
-        if done.returncode != 0:
-            return done.returncode, log, False
+        returncode, log = _simulate(simulator, deck, folder, timeout)
+        if returncode != 0:
+            return returncode, log, False
         after = _snapshot(folder)
         outputs = sorted(name for name, mark in after.items()
                          if before.get(name) != mark and os.path.join(folder, name) != os.path.abspath(deck))

@@ -17,12 +17,10 @@ figures, no rows); drift runs the code at four more temperatures (box method).""
 
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import model  # noqa: E402
-import simcache  # noqa: E402
 import trim_rtl  # noqa: E402
 import vfcmeas  # noqa: E402
 from vfcmeas import MeasureError  # noqa: E402
@@ -36,13 +34,6 @@ TRIM_VDD, TRIM_TEMP = 1.2, 27.0
 TEMPS = (-20.0, 0.0, 27.0, 50.0, 85.0)
 # the inputs at which the transfer after trim is compared with the ideal line
 TRANSFER_AT = (0.025, 0.2, 0.4)
-DECK = """* {title}
-.include {header}
-.include {netlist}
-.include {root}/benches/{bench}
-.param code={code}
-.end
-"""
 
 
 # ---------------------------------------------------------------------------------------------------------
@@ -129,25 +120,15 @@ def header_at(temp):
 
 
 def simulate(bench, code, name, temp=None):
-    """One deck of benches/ at a trim code (set after it) on the whole converter; its fout.dat, renamed.
-    The trim and drift benches at one process confirm the same code: the second takes the first's run
-    from scripts/simcache.py's store."""
+    """One deck of benches/ at a trim code (set after it) on the whole converter, run by model.ngspice; its
+    fout.dat, renamed. The trim and drift benches at one process confirm the same code: the second takes the
+    first's run from scripts/simcache.py's store."""
     folder = os.environ["SIGNOFF_DIR"]
-    deck = os.path.join(folder, name + ".sp")
-    with open(deck, "w") as handle:
-        handle.write(DECK.format(title=name, header=header_at(temp), netlist=os.environ["SIGNOFF_NETLIST"],
-                                 root=ROOT, bench=bench, code=code))
     written = os.path.join(folder, "fout.dat")
     if os.path.exists(written):
         os.remove(written)
-    try:
-        returncode, log, _ = simcache.run(deck, folder, 3600)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"ngspice timed out on {name}") from None
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(log)
-    if returncode != 0 or re.search(r"(?mi)^\s*error|timestep too small", log):
-        raise MeasureError(f"ngspice failed on {name}: see {name}.log")
+    model.ngspice(folder, name, header_at(temp), os.environ["SIGNOFF_NETLIST"], os.path.join(ROOT, "benches", bench),
+                  params=f".param code={code}\n", timeout=3600)
     if not os.path.exists(written):
         raise MeasureError(f"{name} wrote no waveform")
     path = os.path.join(folder, name + ".dat")

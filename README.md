@@ -14,7 +14,8 @@ scaled by the trim DAC, so
 
     f = VIN R19 / (2 R_T C_T VREF R_TH k(code)),   k(code) = (75 + code)/107
 
-less a term 4 t_d f from the comparator's decision delay t_d (about 30 ns).
+less a term 4 t_d f from the comparator's decision delay t_d (29.5 ns at tt, 21.0 to 35.6 ns over
+the corners, extracted core, run of c0db10d).
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is the reference manual: pins, operating conditions, the trim
 procedure and its timing, and the electrical characteristics with their curves.

@@ -20,8 +20,8 @@ current VREF/R19 in R_TH, scaled by the trim DAC, so that
 
     f = VIN R19 / (2 R_T C_T VREF R_TH k(code)) - (4 t_d f^2 term),   k(code) = (75 + code)/107
 
-where t_d (about 30 ns) is the comparator's decision delay, which bends the transfer downwards at
-full scale. The frequency's temperature drift follows R_T C_T against R_TH/R19, a ratio of matched
+where t_d is the comparator's decision delay (29.5 ns at tt on the extracted core, section 6.4),
+which bends the transfer downwards at full scale. The frequency's temperature drift follows R_T C_T against R_TH/R19, a ratio of matched
 resistors; R_T is rppd with a 7% rhigh segment to cancel its first-order tempco.
 
 ## 2. Block diagram
