@@ -93,6 +93,14 @@ transistors, slow passives, 1.32 V, 85 C):
 | mirror_loop | at most 1.25 dB | 0 | 0 | 0 | schematic | met |
 | delay | 20 to 40 ns | 20.75 | 26.29 | 23.61 | schematic | met |
 
+The transfer at code 32 and its residual from each corner's least-squares line (extracted core, nl
+bench, run of c0db10d; more curves in the datasheet):
+
+![transfer](doc/transfer.png)
+
+The review of the plan and of the landed design, each finding with its test or run, is
+doc/design_review.rst; design failures with their causes and fixes are in doc/failures.md.
+
 ## Blocks
 
 Leaf cells are xschem schematics in xschem/ holding kit devices only. spice/pievfc.spice is the
