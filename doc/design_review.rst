@@ -189,7 +189,8 @@ corners of signoff/crossings.toml (X-1 to X-3).
        The trim, drift and model benches take a deck already simulated with the same text and
        includes from a store (scripts/simcache.py, tests/test_simcache.py), so each deck runs once.
      - clean-clone .ci/run of c0db10d: 1309 s, 7,645 core-seconds (10,639 in the run of 0fbf9de
-       before the store, with the same figures), against 9,000 for the whole run (README).
+       before the store, with the same figures), against 9,000 for the whole run; four runs of
+       c0db10d to 98e6f7e gave 7,486 to 8,422 core-seconds (README).
    * - R3-10
      - Drift from three temperatures missed a minimum near 50 C.
      - serious

@@ -169,7 +169,10 @@ vtoi_loop_gain and edges_at_zero at ff, listed). The command benches trim, drift
 ngspice decks through scripts/simcache.py. It keeps each finished run in build/simcache, keyed by the
 text of the deck and of every file it includes. So the trim and drift benches at one process, the
 model bench at tt and the model fault's run each simulate a deck only once. The run of 0fbf9de,
-before the store, gave the same figures in 2062 s and 10,639 core-seconds.
+before the store, gave the same figures in 2062 s and 10,639 core-seconds. Four clean-clone runs
+since, of c0db10d to 98e6f7e with the same figures, took 1302 to 1460 s and 7,486 to 8,422
+core-seconds on this machine: the count varies by about 12% from run to run, which leaves 7% to 17%
+below the 9,000.
 
 Where the plan named a package the machine serves, it is used as named. xschem, ngspice, KLayout,
 Icarus, OpenROAD and signoff come with the machine. pytest and matplotlib (for the plots) come from
