@@ -19,7 +19,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
 	grep -q '^\.subckt $* ' $@
 
-sim: netlist
+sim: netlist layout
 	signoff sim $(CONFIG) conv --corner $(CORNER) --at vin=$(VIN)
 	signoff sim $(CONFIG) power --corner $(CORNER) --at vin=$(VIN)
 

@@ -1,12 +1,7 @@
 * reference, input, the macro and its output load; the trim pins t5..t0 are the bench's
+* only the level above the leaf cells: signoff supplies the cells, the drawn ones extracted
 
 .include ../spice/pievfc.spice
-.include ../build/xschem/ota.spice
-.include ../build/xschem/vtoi.spice
-.include ../build/xschem/mirror.spice
-.include ../build/xschem/steer.spice
-.include ../build/xschem/wincomp.spice
-.include ../build/xschem/thgen.spice
 
 .param vref=0.4 vref_start={vref} tvref=1n
 
