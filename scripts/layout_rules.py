@@ -228,13 +228,15 @@ def middle(piece, other):
 
 
 def wide_spacing(regions, dbu):
-    """Space beside each wide line over a parallel run, against its kit rule."""
+    """Space beside each wide line over a parallel run, against its kit rule: (pairs, wide lines of each
+    rule), a pair a wide line's side that faces a neighbour within SEARCH_WINDOW of the required space."""
     metal = {name: regions[name] for name in METALS}
     if all(region.is_empty() for region in metal.values()):
         raise RuleError("no Metal1 to Metal5 or TopMetal2: wide spacing has nothing to measure")
 
     window = round(SEARCH_WINDOW / dbu)
     pairs = []
+    wide_lines = {}
     for layer, rule, width, run, space in WIDE_RULES:
         lines = metal[layer]
         if lines.is_empty():
@@ -244,6 +246,7 @@ def wide_spacing(regions, dbu):
         # its TM2.bR takes no inductor as a wide line
         wide = lines - regions["IND"] if layer == "TopMetal2" else lines
         wide = wide.sized(-half).sized(half)
+        wide_lines[rule] = wide.count()
         if wide.is_empty():
             continue
         wide_edges = wide.edges()
@@ -276,7 +279,7 @@ def wide_spacing(regions, dbu):
                 "margin": (distance - required) * dbu,
                 "place": (center.x * dbu, center.y * dbu),
             })
-    return pairs
+    return pairs, wide_lines
 
 
 def measure(path, top_name=None, pdk_root=None):
@@ -284,11 +287,11 @@ def measure(path, top_name=None, pdk_root=None):
     layout, cell = read_layout(path, top_name)
     regions = flat_regions(layout, cell, layers)
     lub = latchup(regions, layout.dbu)
-    pairs = wide_spacing(regions, layout.dbu)
-    return lub, pairs
+    pairs, wide_lines = wide_spacing(regions, layout.dbu)
+    return lub, pairs, wide_lines
 
 
-def report(lub, pairs):
+def report(lub, pairs, wide_lines):
     lines = [
         f"lub_worst_um = {lub['worst']:.3f}",
         f"lub_violations = {lub['violations']}",
@@ -306,10 +309,14 @@ def report(lub, pairs):
             )
         )
     else:
+        # no pair to measure: the margin is at least the search window, printed as that bound
         lines.append(f"wide_space_margin_um = {SEARCH_WINDOW:.3f}")
-        lines.append(f"wide_space_worst: no wide line has a neighbour within {SEARCH_WINDOW} um of its required space")
+        lines.append(f"wide_space_worst: no wide line faces a neighbour over its rule's run within {SEARCH_WINDOW} um "
+                     "of its required space, so the margin printed is the search window, a lower bound")
     lines.append(f"wide_space_violations = {violations}")
     lines.append(f"wide_space_pairs = {len(pairs)}")
+    lines.append(f"wide_space_lines = {sum(wide_lines.values())}")
+    lines.append("wide_space_lines_by_rule: " + " ".join(f"{rule}:{count}" for rule, count in wide_lines.items()))
     return "\n".join(lines)
 
 
@@ -319,11 +326,11 @@ def main(argv=None):
     parser.add_argument("--top", help="the cell to measure (default: the only top cell)")
     arguments = parser.parse_args(argv)
     try:
-        lub, pairs = measure(arguments.gds, arguments.top)
+        lub, pairs, wide_lines = measure(arguments.gds, arguments.top)
     except RuleError as error:
         print(f"layout_rules: {error}", file=sys.stderr)
         return 1
-    print(report(lub, pairs))
+    print(report(lub, pairs, wide_lines))
     return 0
 
 

@@ -152,7 +152,17 @@ def test_ring_worst_inside_area():
 def test_no_wide_line_reports_window():
     found = figures("no_wide")
     assert found["wide_space_pairs"] == 0
+    assert found["wide_space_lines"] == 0
     assert found["wide_space_margin_um"] == pytest.approx(layout_rules.SEARCH_WINDOW)
+    assert "lower bound" in found["wide_space_worst"]
+
+
+@pytest.mark.parametrize("name, lines, pairs", [("m1_inside", 1, 1), ("m1_two_wide_outside", 2, 1),
+                                                ("tm2_inside", 2, 1)])
+def test_wide_lines_and_pairs_counted(name, lines, pairs):
+    found = figures(name)
+    assert found["wide_space_lines"] == lines
+    assert found["wide_space_pairs"] == pairs
 
 
 @pytest.mark.parametrize("name", FAILING)
