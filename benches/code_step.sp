@@ -12,13 +12,14 @@
 vdd vdd 0 pwl(0 0 1u {vdd})
 vvin vin_s 0 {vin}
 
-* code 32 to tc0, code 0 to tc32, code 32 to tc63, code 63 after; 10 ns edges
-vt5 t5 0 pwl(0 {vdd} {tc0} {vdd} {tc0+10n} 0 {tc32} 0 {tc32+10n} {vdd})
-vt4 t4 0 pwl(0 0 {tc63} 0 {tc63+10n} {vdd})
-vt3 t3 0 pwl(0 0 {tc63} 0 {tc63+10n} {vdd})
-vt2 t2 0 pwl(0 0 {tc63} 0 {tc63+10n} {vdd})
-vt1 t1 0 pwl(0 0 {tc63} 0 {tc63+10n} {vdd})
-vt0 t0 0 pwl(0 0 {tc63} 0 {tc63+10n} {vdd})
+* the trim register's outputs: code 32 to tc0, code 0 to tc32, code 32 to tc63, code 63 after
+vd5 d5 0 pwl(0 {vdd} {tc0} {vdd} {tc0+0.1n} 0 {tc32} 0 {tc32+0.1n} {vdd})
+vd4 d4 0 pwl(0 0 {tc63} 0 {tc63+0.1n} {vdd})
+vd3 d3 0 pwl(0 0 {tc63} 0 {tc63+0.1n} {vdd})
+vd2 d2 0 pwl(0 0 {tc63} 0 {tc63+0.1n} {vdd})
+vd1 d1 0 pwl(0 0 {tc63} 0 {tc63+0.1n} {vdd})
+vd0 d0 0 pwl(0 0 {tc63} 0 {tc63+0.1n} {vdd})
+.include trim_drive.inc
 
 .control
 save v(fout) v(vdd) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
