@@ -211,6 +211,59 @@ def recovery(time, stimulus, output, threshold, quiet=20e-6):
     return len(stray), before, after
 
 
+ZERO_INPUTS = (0.0, 0.025)
+
+
+def zero_row(columns, target, where, width, sign):
+    """The one point of a zero_dc sweep at input `target` with the node within 1% of the window of `where`,
+    the comparator charging (sign 1) or discharging (sign -1): VS - VR beyond 0.1 V of that sign."""
+    node, _, decision, _, _, vin = columns
+    state = "charging" if sign > 0 else "discharging"
+    rows = [index for index in range(len(vin)) if abs(vin[index] - target) < 1e-4 and abs(node[index] - where) < 0.01 * width]
+    if len(rows) != 1:
+        raise MeasureError(f"{len(rows)} {state} points at {where:.4g} V on the node, {1e3 * target:g} mV in")
+    if sign * decision[rows[0]] < 0.1:
+        raise MeasureError(f"the comparator is not {state} at {where:.4g} V on the node, {1e3 * target:g} mV in")
+    return rows[0]
+
+
+def zero_currents(up, down, hold=0.5):
+    """The timing currents with the node held at `hold` of the window, at 0 V and 25 mV input:
+    {"ch": (I_CH at 0, at 25 mV), "dn": (I_DN at 0, at 25 mV)}.
+
+    up and down are the charging and discharging sweeps of benches/blocks/zero_dc.sp, each the columns
+    (node, hold current, VS - VR, V_H, V_L, input). The window comes from the charging sweep, since the
+    discharging one pulls V_H under V_L. The hold source reads I_CH while charging and -I_DN while
+    discharging. Each current at 25 mV must be positive."""
+    found = {"ch": [], "dn": []}
+    for target in ZERO_INPUTS:
+        _, _, _, high, low, vin = up
+        first = next((index for index in range(len(vin)) if abs(vin[index] - target) < 1e-4), None)
+        if first is None or high[first] <= low[first]:
+            raise MeasureError(f"no charging point with a window at {1e3 * target:g} mV in")
+        width = high[first] - low[first]
+        where = low[first] + hold * width
+        found["ch"].append(up[1][zero_row(up, target, where, width, 1)])
+        found["dn"].append(-down[1][zero_row(down, target, where, width, -1)])
+    for name, (_, reference) in found.items():
+        if reference <= 0:
+            raise MeasureError(f"I_{name.upper()} at 25 mV is {reference:.4g} A, not positive")
+    return {name: tuple(values) for name, values in found.items()}
+
+
+def zero_shares(currents):
+    """Each timing current at 0 V as a share of its value at 25 mV (signed), the larger of the two with a
+    current that does not move the node towards its threshold counted as 0, and the frequency at 0 V as a
+    share of that at 25 mV from the two ramps' times (window over current; the decision delays left out),
+    0 when either current does not move the node."""
+    charge, discharge = (currents[name][0] / currents[name][1] for name in ("ch", "dn"))
+    worst = max(charge, discharge, 0.0)
+    if charge <= 0 or discharge <= 0:
+        return charge, discharge, worst, 0.0
+    (ch0, ch25), (dn0, dn25) = currents["ch"], currents["dn"]
+    return charge, discharge, worst, (1 / ch25 + 1 / dn25) / (1 / ch0 + 1 / dn0)
+
+
 def code_stretches(time, trim, high, shortest=1e-6):
     """(code, start, end) of each stretch where the trim pins hold one code.
 
@@ -301,7 +354,7 @@ def code_step_run(path):
 
 def main(argv):
     if len(argv) != 3:
-        raise SystemExit("usage: vfcmeas.py conv|nl|gain|supply|startup|vref_late|recover|code_step FOLDER")
+        raise SystemExit("usage: vfcmeas.py conv|nl|gain|supply|startup|vref_late|recover|zero|code_step FOLDER")
     kind, folder = argv[1], argv[2]
     if kind == "supply":
         freqs = {}
@@ -332,6 +385,17 @@ def main(argv):
         print(f"f_before_khz = {first / 1e3:.6g}")
         print(f"f_after_khz = {last / 1e3:.6g}")
         print(f"recover_err_pct = {error_pct(last, first):.3g}")
+    elif kind == "zero":
+        sweeps = [read_columns(os.path.join(folder, f"zero_{name}.dat"), 6, sweep=True)[1] for name in ("up", "dn")]
+        currents = zero_currents(*sweeps)
+        for name in ("ch", "dn"):
+            print(f"i{name}_0v_na = {1e9 * currents[name][0]:.4g}")
+            print(f"i{name}_25mv_na = {1e9 * currents[name][1]:.4g}")
+        charge, discharge, worst, freq = zero_shares(currents)
+        print(f"ich_zero_pct = {100 * charge:.4g}")
+        print(f"idn_zero_pct = {100 * discharge:.4g}")
+        print(f"i_t_zero_pct = {100 * worst:.4g}")
+        print(f"f_zero_est_pct = {100 * freq:.4g}")
     elif kind == "code_step":
         steps = code_step_run(os.path.join(folder, "steps.dat"))
         seen, freqs = {}, {}

@@ -549,3 +549,106 @@ def test_conv_frequency_missing_or_short_fails(tmp_path):
     write_square(path, 4e-6, stop=24e-6)
     with pytest.raises(m.MeasureError):
         m.conv_frequency(path)
+
+
+def zero_sweeps(ich=(3e-9, 38e-9), idn=(4e-9, 37e-9), low=0.45, width=0.2):
+    """The two sweeps of zero_dc.sp as the deck writes them: (node, hold current, VS - VR, V_H, V_L, input).
+
+    ich and idn are the currents at 0 V and 25 mV; the points beside mid-window carry other currents, so
+    taking the wrong one shows. While discharging V_H is pulled 50 mV under V_L and V_L goes down with it."""
+    up = [[] for _ in range(6)]
+    for vin, current in ((0.025, ich[1]), (0.0, ich[0])):
+        for hold, scale in ((-0.3, 1.5), (0.1, 1.2), (0.5, 1.0)):
+            for column, value in zip(up, (low + hold * width, scale * current, 0.33, low + width, low, vin)):
+                column.append(value)
+    down = [[] for _ in range(6)]
+    for step in range(17):
+        vin = 0.4 - 0.025 * step
+        current = idn[0] + (idn[1] - idn[0]) * vin / 0.025
+        for hold, scale in ((0.9, 1.3), (0.5, 1.0)):
+            for column, value in zip(down, (low + hold * width, -scale * current, -0.33, low - 0.05, low - 0.16, vin)):
+                column.append(value)
+    return up, down
+
+
+def write_zero(folder, up, down):
+    for name, columns in (("up", up), ("dn", down)):
+        write_pairs(folder / f"zero_{name}.dat", columns[0], *columns)
+
+
+def run_zero(folder):
+    return subprocess.run([sys.executable, SCRIPT, "zero", str(folder)], capture_output=True, text=True)
+
+
+def test_zero_currents_known_answer():
+    currents = m.zero_currents(*zero_sweeps())
+    assert currents["ch"] == (pytest.approx(3e-9), pytest.approx(38e-9))
+    assert currents["dn"] == (pytest.approx(4e-9), pytest.approx(37e-9))
+    charge, discharge, worst, freq = m.zero_shares(currents)
+    assert (charge, discharge, worst) == (pytest.approx(3 / 38), pytest.approx(4 / 37), pytest.approx(4 / 37))
+    assert freq == pytest.approx((1 / 38 + 1 / 37) / (1 / 3 + 1 / 4))
+
+
+def test_zero_worst_in_both_orders():
+    _, _, worst, _ = m.zero_shares(m.zero_currents(*zero_sweeps(ich=(9e-9, 40e-9), idn=(1e-9, 40e-9))))
+    assert worst == pytest.approx(9 / 40)
+    _, _, worst, _ = m.zero_shares(m.zero_currents(*zero_sweeps(ich=(1e-9, 40e-9), idn=(9e-9, 40e-9))))
+    assert worst == pytest.approx(9 / 40)
+
+
+def test_zero_current_against_its_ramp_counts_as_none():
+    charge, discharge, worst, freq = m.zero_shares(m.zero_currents(*zero_sweeps(ich=(-2e-9, 40e-9), idn=(-1e-9, 40e-9))))
+    assert charge == pytest.approx(-0.05) and discharge == pytest.approx(-0.025)
+    assert worst == 0 and freq == 0
+    _, _, worst, freq = m.zero_shares(m.zero_currents(*zero_sweeps(ich=(-2e-9, 40e-9), idn=(8e-9, 40e-9))))
+    assert worst == pytest.approx(0.2) and freq == 0
+
+
+def test_zero_fails_on_a_swapped_sign_or_a_wrong_state():
+    up, down = zero_sweeps()
+    down[1] = [-value for value in down[1]]
+    with pytest.raises(m.MeasureError, match="not positive"):
+        m.zero_currents(up, down)
+    up, down = zero_sweeps()
+    up[2] = [-value for value in up[2]]
+    with pytest.raises(m.MeasureError, match="not charging"):
+        m.zero_currents(up, down)
+    up, down = zero_sweeps()
+    down[2] = [-value for value in down[2]]
+    with pytest.raises(m.MeasureError, match="not discharging"):
+        m.zero_currents(up, down)
+
+
+def test_zero_fails_on_a_missing_point():
+    up, down = zero_sweeps()
+    keep = [index for index, vin in enumerate(down[5]) if vin > 1e-3]
+    with pytest.raises(m.MeasureError, match="0 discharging points"):
+        m.zero_currents(up, [[column[index] for index in keep] for column in down])
+    keep = [index for index, node in enumerate(up[0]) if abs(node - 0.55) > 1e-3]
+    with pytest.raises(m.MeasureError, match="0 charging points"):
+        m.zero_currents([[column[index] for index in keep] for column in up], down)
+
+
+def test_zero_command_prints_figures(tmp_path):
+    write_zero(tmp_path, *zero_sweeps())
+    done = run_zero(tmp_path)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["ich_0v_na"]) == pytest.approx(3.0)
+    assert float(figures["idn_25mv_na"]) == pytest.approx(37.0)
+    assert float(figures["ich_zero_pct"]) == pytest.approx(100 * 3 / 38, rel=1e-3)
+    assert float(figures["i_t_zero_pct"]) == pytest.approx(100 * 4 / 37, rel=1e-3)
+
+
+def test_zero_command_fails_on_garbled_or_missing_input(tmp_path):
+    done = run_zero(tmp_path)
+    assert done.returncode != 0 and "no such file" in done.stderr
+    up, down = zero_sweeps()
+    write_zero(tmp_path, up, down[:5])
+    done = run_zero(tmp_path)
+    assert done.returncode != 0 and "columns" in done.stderr and "i_t_zero_pct" not in done.stdout
+    write_zero(tmp_path, up, down)
+    with open(tmp_path / "zero_up.dat", "a") as handle:
+        handle.write("0.5 nan 0.5 3e-9 0.5 0.33 0.5 0.65 0.5 0.45 0.5 0\n")
+    done = run_zero(tmp_path)
+    assert done.returncode != 0 and "not finite" in done.stderr

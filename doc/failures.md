@@ -355,3 +355,22 @@ and a larger C_T. R_TH at 3 units in place of 4 would gain 65 mV at code 63. MPO
 would still be 0.024 V, so that alone would not be enough. It would also make the offsets and
 kickback larger against the window. Not tried. The crossings' row stays in signoff/pending with
 these figures.
+
+## The zero-input row saw no slow run-on (edges_at_zero, replaced by current_at_zero)
+
+The row edges_at_zero counted output edges from 20 to 60 us after the input steps to 0 V. A run-on
+slower than about 25 kHz can put no edge in that window, so tt and ss read 0 while the converter
+still ran at zero input (the ota's output rests at its low limit, about 0.15 V at tt, and the
+follower conducts there). The fix is a DC bench, benches/blocks/zero_dc.sp: the timing node held at
+mid-window in each comparator state, code 32, and the charging current and the net discharging
+current at 0 V against 25 mV. Figures (signoff sim zero_dc, extracted wincomp with the other blocks
+from their schematics):
+
+| corner | I_CH at 0 V / 25 mV | I_DN at 0 V / 25 mV | row figure | frequency share, estimate |
+|---|---|---|---|---|
+| tt | 3.19 / 38.3 nA (8.3%) | 4.08 / 37.7 nA (10.8%) | 10.8% | 9.4% |
+| ss | 1.02 / 34.1 nA (3.0%) | 1.12 / 33.2 nA (3.4%) | 3.4% | 3.2% |
+| ff | 12.6 / 44.7 nA (28.1%) | 51.3 / 53.8 nA (95.4%) | 95.4% | 41.4% |
+
+The estimate is (1/I_CH + 1/I_DN) at 25 mV over the same at 0 V, the ramps' times with the decision
+delays left out. The converter runs on at every corner; the circuit is not yet repaired.
