@@ -12,13 +12,13 @@
 vdd vdd 0 pwl(0 0 1u {vdd})
 vvin vin_s 0 {vin}
 
-* the trim register's outputs: code 32 to tc0, code 0 to tc32, code 32 to tc63, code 63 after
-vd5 d5 0 pwl(0 {vdd} {tc0} {vdd} {tc0+0.1n} 0 {tc32} 0 {tc32+0.1n} {vdd})
-vd4 d4 0 pwl(0 0 {tc63} 0 {tc63+0.1n} {vdd})
-vd3 d3 0 pwl(0 0 {tc63} 0 {tc63+0.1n} {vdd})
-vd2 d2 0 pwl(0 0 {tc63} 0 {tc63+0.1n} {vdd})
-vd1 d1 0 pwl(0 0 {tc63} 0 {tc63+0.1n} {vdd})
-vd0 d0 0 pwl(0 0 {tc63} 0 {tc63+0.1n} {vdd})
+* the trim register's inverted outputs: code 32 to tc0, code 0 to tc32, code 32 to tc63, code 63 after
+vd5 dn5 0 pwl(0 0 {tc0} 0 {tc0+0.1n} {vdd} {tc32} {vdd} {tc32+0.1n} 0)
+vd4 dn4 0 pwl(0 {vdd} {tc63} {vdd} {tc63+0.1n} 0)
+vd3 dn3 0 pwl(0 {vdd} {tc63} {vdd} {tc63+0.1n} 0)
+vd2 dn2 0 pwl(0 {vdd} {tc63} {vdd} {tc63+0.1n} 0)
+vd1 dn1 0 pwl(0 {vdd} {tc63} {vdd} {tc63+0.1n} 0)
+vd0 dn0 0 pwl(0 {vdd} {tc63} {vdd} {tc63+0.1n} 0)
 .include trim_drive.inc
 
 .control
