@@ -334,6 +334,28 @@ def code_steps(rises, stretches, tolerance=0.005, judged=3, steady=2):
     return results
 
 
+SUPPLY_LEVELS = (1.08, 1.2, 1.32)
+
+
+def supply_frequencies(time, fout, vdd, levels=SUPPLY_LEVELS):
+    """Frequency at each supply level of a run that starts at the first level and steps to the others:
+    {level: f}. The first level counts whole periods after SETTLE, as the conv bench; each later one drops
+    its first rising edge (the step) and needs two whole periods."""
+    stretches = plateaus(time, vdd, step=1e-3, shortest=5e-6)
+    found = [value for value, _, _ in stretches]
+    if len(found) != len(levels) or any(abs(value - level) > 1e-3 for value, level in zip(found, levels)):
+        raise MeasureError(f"the supply holds {', '.join(f'{value:.4g}' for value in found)} V, "
+                           f"not {', '.join(f'{level:g}' for level in levels)} V in that order")
+    freqs = {}
+    for index, (level, (_, start, end)) in enumerate(zip(levels, stretches)):
+        rises = [edge for edge in crossings(time, fout, level / 2, "rise") if start <= edge <= end]
+        if index == 0:
+            freqs[level] = frequency(later_than(rises, SETTLE), skip=0, least=3)
+        else:
+            freqs[level] = frequency(rises, skip=1, least=2)
+    return freqs
+
+
 def conv_frequency(path):
     """Frequency after start-up of a conv-bench waveform file (fout, vdd): every whole period after SETTLE."""
     time, (fout, vdd) = read_columns(path, 2)
@@ -357,13 +379,11 @@ def main(argv):
         raise SystemExit("usage: vfcmeas.py conv|nl|gain|supply|startup|vref_late|recover|zero|code_step FOLDER")
     kind, folder = argv[1], argv[2]
     if kind == "supply":
-        freqs = {}
-        for name, volts in (("1v08", 1.08), ("1v20", 1.2), ("1v32", 1.32)):
-            time, (fout, vdd) = read_columns(os.path.join(folder, f"fout_{name}.dat"), 2)
-            if abs(max(vdd) - volts) > 1e-3:
-                raise MeasureError(f"fout_{name}.dat was run at {max(vdd):g} V")
-            freqs[volts] = frequency(later_than(crossings(time, fout, volts / 2, "rise"), SETTLE), skip=0, least=3)
-            print(f"f_{name}_khz = {freqs[volts] / 1e3:.6g}")
+        time, (fout, vdd) = read_columns(os.path.join(folder, "supply.dat"), 2)
+        freqs = supply_frequencies(time, fout, vdd)
+        for volts, freq in freqs.items():
+            name = f"{volts:.2f}".replace(".", "v")
+            print(f"f_{name}_khz = {freq / 1e3:.6g}")
         print(f"f_change_pct = {100 * (max(freqs.values()) - min(freqs.values())) / freqs[1.2]:.4g}")
     elif kind == "startup":
         time, (fout, vdd, feedback, vref) = read_columns(os.path.join(folder, "ramp.dat"), 4)

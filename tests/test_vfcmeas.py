@@ -652,3 +652,68 @@ def test_zero_command_fails_on_garbled_or_missing_input(tmp_path):
         handle.write("0.5 nan 0.5 3e-9 0.5 0.33 0.5 0.65 0.5 0.45 0.5 0\n")
     done = run_zero(tmp_path)
     assert done.returncode != 0 and "not finite" in done.stderr
+
+
+def supply_run(freqs, levels=(1.08, 1.2, 1.32), holds=(55e-6, 34e-6, 34e-6), dt=2e-8, first_edge=25e-6):
+    """A supply started at the first level and stepped up over 1 us, each level with its own output
+    frequency; the output starts first_edge into the run and follows each level from its step."""
+    time, fout, supply = [], [], []
+    bounds, at = [], 1e-6
+    for hold in holds:
+        bounds.append(at + hold)
+        at += hold + 1e-6
+    t, phase = 0.0, 0.0
+    while t < bounds[-1]:
+        index = next(i for i, bound in enumerate(bounds) if t <= bound)
+        ramp_start = bounds[index - 1] if index else 0.0
+        low = levels[index - 1] if index else 0.0
+        level = levels[index] if t >= ramp_start + 1e-6 else low + (levels[index] - low) * (t - ramp_start) / 1e-6
+        time.append(t)
+        supply.append(level)
+        if t >= first_edge:
+            phase += dt * freqs[index]
+        fout.append(level if t >= first_edge and phase % 1 < 0.5 else 0.0)
+        t += dt
+    return time, fout, supply
+
+
+def test_supply_known_answer_and_sign(tmp_path):
+    time, fout, supply = supply_run((160e3, 165e3, 166e3))
+    freqs = m.supply_frequencies(time, fout, supply)
+    assert freqs[1.08] == pytest.approx(160e3, rel=2e-3)
+    assert freqs[1.2] == pytest.approx(165e3, rel=2e-3)
+    assert freqs[1.32] == pytest.approx(166e3, rel=2e-3)
+    write_pairs(tmp_path / "supply.dat", time, fout, supply)
+    done = subprocess.run([sys.executable, SCRIPT, "supply", str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    assert float(figures["f_1v08_khz"]) == pytest.approx(160, rel=2e-3)
+    # edges fall on the 20 ns grid: about 0.2% on each frequency
+    assert float(figures["f_change_pct"]) == pytest.approx(100 * 6 / 165, abs=0.3)
+
+
+@pytest.mark.parametrize("freqs", [(170e3, 165e3, 160e3), (160e3, 165e3, 170e3)])
+def test_supply_change_either_order(freqs):
+    freqs_found = m.supply_frequencies(*supply_run(freqs))
+    change = (max(freqs_found.values()) - min(freqs_found.values())) / freqs_found[1.2]
+    assert change == pytest.approx(10 / 165, rel=0.02)
+
+
+def test_supply_needs_the_three_levels_in_order():
+    time, fout, supply = supply_run((160e3, 165e3, 166e3), levels=(1.2, 1.08, 1.32))
+    with pytest.raises(m.MeasureError):
+        m.supply_frequencies(time, fout, supply)
+    time, fout, supply = supply_run((160e3, 165e3), levels=(1.08, 1.2), holds=(55e-6, 34e-6))
+    with pytest.raises(m.MeasureError):
+        m.supply_frequencies(time, fout, supply)
+
+
+def test_supply_fails_on_a_stopped_output(tmp_path):
+    time, fout, supply = supply_run((160e3, 165e3, 166e3))
+    stopped = [value if t < 60e-6 else 0.0 for t, value in zip(time, fout)]
+    with pytest.raises(m.MeasureError):
+        m.supply_frequencies(time, stopped, supply)
+    write_pairs(tmp_path / "supply.dat", time, fout)
+    done = subprocess.run([sys.executable, SCRIPT, "supply", str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "f_change_pct" not in done.stdout
