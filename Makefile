@@ -5,12 +5,14 @@ CELLS := ota vtoi mirror steer wincomp thgen
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XHOME := $(CURDIR)/build/xhome
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN := wincomp
+LVS_NETLISTS := $(DRAWN:%=build/xschem/lvs/%.spice)
 
 .DELETE_ON_ERROR:
 
 .PHONY: netlist layout sim signoff test unit sweep trim core-lvs plots clean
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(LVS_NETLISTS)
 
 # xschem comments out the top cell's .subckt lines; the top-level SPICE needs them
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
@@ -18,6 +20,14 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
 	grep -q '^\.subckt $* ' $@
+
+# the netlist that LVS reads: xschem leaves out the elements marked lvs_ignore (the estimated wire loads)
+build/xschem/lvs/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem/lvs $(XHOME)/.xschem
+	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_ignore 1' -o build/xschem/lvs -N $*.spice $<
+	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
+	grep -q '^\.subckt $* ' $@
+	! grep -q cparasitic $@
 
 sim: netlist layout
 	signoff sim $(CONFIG) conv --corner $(CORNER) --at vin=$(VIN)
