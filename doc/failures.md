@@ -355,3 +355,30 @@ and a larger C_T. R_TH at 3 units in place of 4 would gain 65 mV at code 63. MPO
 would still be 0.024 V, so that alone would not be enough. It would also make the offsets and
 kickback larger against the window. Not tried. The crossings' row stays in signoff/pending with
 these figures.
+
+## The crossings and the schematic runs judged a window comparator that was not the drawn one
+
+Once wincomp was drawn, signoff/crossings.toml and signoff/schematic.toml still simulated
+xschem/wincomp.sch, and that schematic no longer described the cell. It had the V0 diode as two 18 um
+devices (MN0A, MN0B), where layout/wincomp.py draws each as two ng=2 instances of 4.5 um fingers.
+The other devices of two units (MS1, MS2, MP1D, MP1M, M1A, M1B, M2C, M2D, MPB, MPBM, MNC, MNCC,
+MNCM, MNCMC) were one device of their whole width. The x4 devices (MPUK, MNDK, MNDKC) were single
+fingers where the layout pairs them in ng=2 instances. The 22 MOS dummies and the ladder's two rppd
+dummies were missing. Its estimated wire loads had been taken out (4314d65), on the ground that
+the extraction carries the real ones, but the crossings and schematic runs do not simulate the
+extraction. At ff_slow_rc, 25 mV, discharge_headroom was 0.167 V on that schematic and 0.1527 V on
+the extracted core, so 17 mV above the 0.15 V bar in place of 2.7 mV. The cause is the one in "Discharge
+headroom at ff on the drawn core" above: hot, in deep weak inversion, the 4.5 um fingers need more
+gate voltage than an 18 um device for the same current.
+
+Fix: xschem/wincomp.sch has the layout's devices instance by instance: 89 MOS instances, each with
+its PCell's w and ng, 22 of them dummies tied to their row's well (TP for the PMOS pair's), and two
+rppd dummies on VSS. It has 22 estimated wire loads of 1 fF (cparasitic), each with
+lvs_ignore=open. LVS refuses them as ideal elements ("the schematic holds ideal elements"), so
+`make netlist` netlists the cell twice: build/xschem/wincomp.spice with the loads for simulation,
+and build/xschem/lvs/wincomp.spice with xschem's lvs_ignore variable set, which
+signoff/wincomp.toml's LVS reads. crossings.toml now simulates the extracted core. At ff_slow_rc,
+25 mV, discharge_headroom is 0.152706 V both on the new schematic and on the extracted core
+(signoff sim wincomp_margin, 292efae). LVS matches and DRC is clean (signoff run
+signoff/wincomp.toml --only drc,lvs). The fault ladder_tap_one_unit_off still fails LVS on a
+patched copy.
