@@ -1,23 +1,22 @@
 // pievfc_model: real-number model of the pievfc voltage-to-frequency converter
 //
-// The timing node VC ramps between the comparator's two thresholds; every term below is measured by
-// a block bench at the same corner (benches/blocks/model_dc.sp and model_tran.sp, scripts/model.py)
-// and read at time 0 from the text file PARAMS (lines "name = value", SI units, '#' comments).
+//   I_T    = (VIN - V_err(VIN)) / R_T                 V-to-I: R_T and the loop's own error (offset, finite gain)
+//   I_CH   = a_ch(VIN) * I_T                          charge current into VC
+//   I_DN   = a_dn(VIN) * I_T                          net discharge current, the steered 2 I_T less I_CH
+//   k      = k_base + sum_i TRIM[i] * k_b<i>          trim DAC, k(32) = 1
+//   dV     = k * I_REF * R_TH,   V_H = V_L + dV       window
+//   S_CH   = I_CH / C_CH * (1 + g_ch * (V_M - V_M32)) ramp slopes; V_M = V_L + dV / 2, where the currents hold
+//   S_DN   = I_DN / C_DN * (1 + g_dn * (V_M - V_M32))
+//   t_d(S) = t0 + V_od / S                            comparator decision delay at ramp slope S
+//   E(S)   = v_e + S * (t_d(S) + t_st)                overshoot of VC past a threshold (E_H past V_H, E_L under V_L)
+//   T      = (dV + E_H(S_CH) + E_L(S_DN)) * (1 / S_CH + 1 / S_DN),   f = 1 / T
 //
-//   I_T   = (VIN - V_err(VIN)) / R_T                   V-to-I: R_T and the loop's own error (offset, finite gain)
-//   I_CH  = a_ch(VIN) * I_T                            charge current into VC, as measured against VIN
-//   I_DN  = a_dn(VIN) * I_T                            net discharge current, IDIS - I_CH, as measured against VIN
-//   S_CH  = I_CH / C_CH * (1 + g_ch * (V_M - V_M32))   ramp slopes; C = I / (dVC/dt) with the real mirror, steering
-//   S_DN  = I_DN / C_DN * (1 + g_dn * (V_M - V_M32))   pair and comparator on VC; the currents at the window's mid V_M
-//   V_H   = V_L + k(code) * I_REF * R_TH               window; k(code) = k_base + sum_i TRIM[i] * k_b<i>, k(32) = 1
-//   t_d(S) = t0 + V_od / S                             comparator decision delay at ramp slope S
-//   VC turns at V_H + v_eH(S_CH) + S_CH * (t_dH(S_CH) + t_stH(S_CH)), and at V_L - v_eL(S_DN) - S_DN * (t_dL + t_stL):
-//   v_e is the edge voltage (offsets, kickback) and t_st the steering pair's transfer after the decision: what the
-//   ramps' excursion shows beyond the delay, v_e + S t_st, measured at the 50, 200 and 400 mV slopes and taken as
-//   a line in S on each side of the 200 mV slope (s_mid), since the excursion is not linear in S over the range
-//   (each decision kicks both thresholds by about 5 mV, and they recover over about 1 us, so a fast ramp meets a
-//   threshold that has not settled). Period T = E / S_CH + E / S_DN for the excursion E.
+// v_e is the edge voltage (offsets, kickback) and t_st the steering pair's transfer after the decision. They are
+// a line in S on each side of the 200 mV slope (s_mid), since the overshoot is not linear in S over the range:
+// each decision kicks both thresholds by about 5 mV, and they recover over about 1 us, so a fast ramp meets a
+// threshold that has not settled. An overshoot may be negative (an offset turns VC before the threshold).
 //
+// The parameters are read at time 0 from the text file PARAMS (lines "name = value", SI units, '#' comments).
 // FOUT is high while VC charges (as the macro's output), and toggles where VC turns. A change of TRIM acts at
 // once on V_H with VC continuous: if VC is already above the new V_H the comparator decides after t0_h. A bench
 // sets the input hierarchically (dut.vin = 0.4); a change of vin acts at once on the slopes. vin <= 0 stops the

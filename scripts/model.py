@@ -11,18 +11,21 @@ transistors, and its sweeps.
     python3 scripts/model.py against RUN
         RUN is a sign-off run folder (build/signoff/pievfc) holding the model and nl benches: the model,
         with each corner's parameter file, at every input of that corner's nl staircase, against the
-        transistors' frequency there; 50, 200 and 400 mV are the levels the timing terms were taken at,
+        transistors' frequency there; 25, 200 and 400 mV are the levels the timing terms were taken at,
         the other six are not
     python3 scripts/model.py sweep RUN CORNER [--out build/sweep]
         make sweep: RUN is the folder of `signoff sim ... model --corner CORNER`; the model over 25..400 mV
         and -20..85 C at the corner's process and supply, with parameters from the block benches at each
         temperature; prints the nonlinearity and the drift, and writes the points (CSV)
 
-Block benches (benches/blocks/): model_dc.sp holds the timing node and reads the currents and R_T;
-model_dac.sp reads the window at code 0, each bit and 63; model_tran.sp lets the converter run at 400, 200
-and 50 mV and gives the ramps' slopes, their excursion and the comparator's delays. Every term is measured
-as the model's equation uses it. Figures printed here are the model's (f_model_*, and the parameters behind
-it, from the block benches on the netlist signoff supplies) or the transistors' (f_spice_khz).
+Block benches (benches/blocks/), each on its own block with its real neighbours: model_dc.sp holds the timing
+node in the whole converter and reads the currents, the V-to-I loop's error and R_T; model_dac.sp reads the
+window at code 0, each bit and 63; model_cap.sp ramps the held timing node within the window in each comparator
+state and reads its capacitance; model_timing.sp lets the timing core (mirror, steering pair, comparator and
+the reference loop, on a bench current equal to model_dc's I_T at the mirror input) run at 400, 200 and 25 mV
+and gives the ramps' slopes, their excursion and the comparator's delays. No parameter comes from the whole
+converter running free. Figures printed here are the model's (f_model_*, and the parameters behind it, from the
+block benches on the netlist signoff supplies) or the transistors' (f_spice_khz, the conv bench).
 """
 
 import argparse
@@ -31,12 +34,12 @@ import csv
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import simcache  # noqa: E402
 import vfcmeas  # noqa: E402
 from vfcmeas import MeasureError  # noqa: E402
 
@@ -45,16 +48,25 @@ MODEL = os.path.join(ROOT, "model", "pievfc_model.sv")
 SWEEP_BENCH = os.path.join(ROOT, "model", "pievfc_model_sweep.sv")
 PARAMS_NAME = "model_params.txt"
 
-# model_dc.sp: the input grid of its inner sweep, and its holds in units of the window (charging, then
-# discharging); model_dac.sp: the code held at each whole index of its sweep (step 0.05)
+# model_dc.sp: the input grid, and (hold in units of the window above V_L, input) at each whole index of its
+# charging and discharging sweeps (step DC_STEP); model_dac.sp: the code held at each whole index of its sweep
+# (step 0.05)
 DC_INPUTS = [0.025 * (index + 1) for index in range(16)]
-DC_HOLDS_UP = (-0.3, 0.1, 0.5, 0.9)
-DC_HOLDS_DN = (0.9, 0.5, 0.1)
+DC_UP = ([(-0.3, 0.025)] + [(0.5, vin) for vin in DC_INPUTS[:8]] + [(0.1, 0.2), (0.9, 0.2)]
+         + [(0.5, vin) for vin in DC_INPUTS[7:]])
+DC_DN = ([(0.9, 0.4)] + [(0.5, vin) for vin in DC_INPUTS[:6:-1]] + [(0.9, 0.2), (0.1, 0.2)]
+         + [(0.5, vin) for vin in DC_INPUTS[7::-1]])
+DC_STEP = 0.5
 DAC_CODES = (32, 0, 1, 0, 2, 0, 4, 0, 8, 0, 16, 63, 32)
 DAC_STEP = 0.05
-# model_tran.sp: the input levels, and how far the last two periods of a level may differ
-TRAN_LEVELS = (0.4, 0.2, 0.05)
-SETTLED = 1e-3
+# model_timing.sp: the input levels (each one of DC_INPUTS), and samples a period
+LEVELS = (0.4, 0.2, 0.025)
+SAMPLES_PER_PERIOD = 300
+# model_cap.sp: the capacitance is the mean over this part of the window; the ramp's slope is the 200 mV charge
+# current over C_GUESS (C hardly depends on it), and the discharging passes wait CAP_SETTLE after the turn
+CAP_SPAN = (0.1, 0.9)
+C_GUESS = 4.4e-12
+CAP_SETTLE = 5e-6
 # the thresholds are read this long before a decision, which kicks them
 KICK_LEAD = 10e-9
 # a slope is taken from the samples within this share of the window around its mid
@@ -130,17 +142,17 @@ def turn_heights(rise, fall, next_rise, up, down, next_up):
 
 def ramp_cycle(run, v_mid, half, start, stop):
     """The last whole cycle of the timing node between start and stop: mid-level crossings rising, falling and
-    rising again, the slopes there, the turn heights, the decision delays at both thresholds, the period and the
-    one before it, and whether the output is high while charging.
+    rising again, the slopes there, the turn heights, the decision delays at both thresholds, the period, and
+    whether the output is high while charging.
 
     run is (time, vc, vhr, vlr, vsr, fout): the steering decision vsr = VS - VR is positive while charging. A
     delay runs from VC crossing the threshold as the comparator sees it to vsr crossing zero."""
     time, vc, vhr, vlr, vsr, fout = run
     rises = [t for t in level_crossings(time, vc, v_mid, "rise") if start < t < stop]
     falls = [t for t in level_crossings(time, vc, v_mid, "fall") if start < t < stop]
-    if len(rises) < 3:
-        raise MeasureError(f"{len(rises)} charge ramps between {start:.4g} and {stop:.4g} s, need 3")
-    rise, next_rise, before = rises[-2], rises[-1], rises[-3]
+    if len(rises) < 2:
+        raise MeasureError(f"{len(rises)} charge ramps between {start:.4g} and {stop:.4g} s, need 2")
+    rise, next_rise = rises[-2], rises[-1]
     inside = [t for t in falls if rise < t < next_rise]
     if len(inside) != 1:
         raise MeasureError(f"{len(inside)} discharge ramps in one cycle")
@@ -167,7 +179,7 @@ def ramp_cycle(run, v_mid, half, start, stop):
     fout_high = sample_at(time, fout, mid_charge) > level
     return {"rise": rise, "fall": fall, "next_rise": next_rise, "up": up, "down": down, "next_up": next_up,
             "high": high, "low": low, "delay_h": delay_h, "delay_l": delay_l, "period": next_rise - rise,
-            "period_before": rise - before, "fout_high_charging": fout_high}
+            "fout_high_charging": fout_high}
 
 
 def sample_at(time, value, at):
@@ -247,69 +259,132 @@ def mdc_value(log, name):
 
 def dc_terms(folder, log):
     """From model_dc (its data files and its log): R_T, V_L and, at code 32, the currents at the window's mid
-    against the input, their change over the window, and the V-to-I loop's error."""
+    against the input, their values at 10 and 90% of the window at 200 mV, and the V-to-I loop's error."""
     r_t, v_l, window = mdc_value(log, "r_t"), mdc_value(log, "v_l"), mdc_value(log, "window")
     if not 1e5 < r_t < 1e7:
         raise MeasureError(f"R_T = {r_t:.4g} Ohm")
     if not 0.05 < window < 0.5:
         raise MeasureError(f"the window is {window:.4g} V")
-    count = len(DC_INPUTS)
     terms = {"r_t": r_t, "v_l": v_l}
-    for name, holds, sign in (("up", DC_HOLDS_UP, 1), ("dn", DC_HOLDS_DN, -1)):
-        # the hold is the inner sweep, the input the outer (rising while charging, falling while
-        # discharging): point = input index * len(holds) + hold index
-        inputs = DC_INPUTS if sign > 0 else DC_INPUTS[::-1]
-        _, (vc, current, vsr, verr, vhr, vlr, vin) = read_pairs(os.path.join(folder, f"model_dc_{name}.dat"), 7)
-        if len(vin) != len(holds) * count:
-            raise MeasureError(f"model_dc_{name}.dat: {len(vin)} points, expected {len(holds) * count}")
-        for index, x in enumerate(vin):
-            if abs(x - inputs[index // len(holds)]) > 1e-4:
-                raise MeasureError(f"model_dc_{name}.dat: point {index} is at {x:g} V in")
-            if sign * vsr[index] < 0.1:
+    for name, plan, sign in (("up", DC_UP, 1), ("dn", DC_DN, -1)):
+        index, (vc, current, vsr, verr, vhr, vlr, vin) = read_pairs(os.path.join(folder, f"model_dc_{name}.dat"), 7)
+        steps = round((len(plan) - 1) / DC_STEP) + 1
+        if len(index) != steps or any(abs(x - i * DC_STEP) > 1e-6 for i, x in enumerate(index)):
+            raise MeasureError(f"model_dc_{name}.dat: {len(index)} points, expected {steps} at steps of {DC_STEP}")
+        for point, x in enumerate(vsr):
+            if sign * x < 0.1:
                 raise MeasureError(f"model_dc_{name}.dat: the comparator is not "
-                                   f"{'charging' if sign > 0 else 'discharging'} at point {index}")
-            expect = v_l + holds[index % len(holds)] * window
-            if abs(vc[index] - expect) > 1e-3 * window:
-                raise MeasureError(f"model_dc_{name}.dat: the node is at {vc[index]:.4g} V, not {expect:.4g} V")
-
-        def at(hold, column):
-            """One hold's points in the order of DC_INPUTS."""
-            points = column[holds.index(hold)::len(holds)]
-            return points if sign > 0 else points[::-1]
-
-        terms[f"i_{name}"] = [sign * i for i in at(0.5, current)]
-        terms[f"i_{name}_lo"] = [sign * i for i in at(0.1, current)]
-        terms[f"i_{name}_hi"] = [sign * i for i in at(0.9, current)]
+                                   f"{'charging' if sign > 0 else 'discharging'} at point {point}")
+        found = {}
+        for whole, (hold, level) in enumerate(plan):
+            point = round(whole / DC_STEP)
+            expect = v_l + hold * window
+            if abs(vin[point] - level) > 1e-4:
+                raise MeasureError(f"model_dc_{name}.dat: point {point} is at {vin[point]:g} V in, not {level:g} V")
+            if abs(vc[point] - expect) > 1e-3 * window:
+                raise MeasureError(f"model_dc_{name}.dat: the node is at {vc[point]:.4g} V, not {expect:.4g} V")
+            key = (hold, round(1e3 * level))
+            value = (sign * current[point], verr[point])
+            # the 200 mV mid is held twice, before and after the hold's excursion to 10 and 90%
+            if key in found and abs(value[0] / found[key][0] - 1) > 1e-4:
+                raise MeasureError(f"model_dc_{name}.dat: the current at {level:g} V differs after the excursion")
+            found.setdefault(key, value)
+        terms[f"i_{name}"] = [found[0.5, round(1e3 * vin)][0] for vin in DC_INPUTS]
+        terms[f"i_{name}_lo"] = found[0.1, 200][0]
+        terms[f"i_{name}_hi"] = found[0.9, 200][0]
         if name == "up":
-            terms["verr"] = at(0.5, verr)
+            terms["verr"] = [found[0.5, round(1e3 * vin)][1] for vin in DC_INPUTS]
     if any(i <= 0 for i in terms["i_up"] + terms["i_dn"]):
         raise MeasureError("a timing current is not positive")
     return terms
 
 
-def tran_terms(folder, v_mid, half):
-    """From model_tran: at each input level the last whole cycle (ramp_cycle)."""
-    time, columns = read_pairs(os.path.join(folder, "model_tran.dat"), 6)
-    vc, vhr, vlr, vsr, vin, fout = columns
-    if any(b < a for a, b in zip(time, time[1:])):
-        raise MeasureError("model_tran.dat: time runs backwards")
-    stretches = vfcmeas.plateaus(time, vin, step=1e-3, shortest=5e-6)
-    found = {}
-    for level in TRAN_LEVELS:
-        match = [one for one in stretches if abs(one[0] - level) < 2e-3]
-        if len(match) != 1:
-            raise MeasureError(f"model_tran.dat: no single stretch at {level} V")
-        _, start, stop = match[0]
-        cycle = ramp_cycle((time, vc, vhr, vlr, vsr, fout), v_mid, half, start, stop)
-        if abs(cycle["period"] / cycle["period_before"] - 1) > SETTLED:
-            raise MeasureError(f"at {level} V the last two periods differ by "
-                               f"{100 * (cycle['period'] / cycle['period_before'] - 1):.3g}%: not settled")
-        found[level] = cycle
-    return found
+def dac_min_step(weights):
+    """The least step of k between adjacent codes, k(c + 1) - k(c) for c = 0..62 from the six bit weights (LSB
+    first), in units of the mean step (the sum of the weights over 63): (steps, code c where it lies)."""
+    if len(weights) != 6:
+        raise MeasureError(f"{len(weights)} bit weights, need 6")
+    lsb = sum(weights) / 63
+    if not lsb > 0:
+        raise MeasureError("the bit weights do not add up to a positive range")
+    worst = None
+    for code in range(63):
+        step = sum(w * (((code + 1) >> b & 1) - (code >> b & 1)) for b, w in enumerate(weights)) / lsb
+        if worst is None or step < worst[0]:
+            worst = (step, code)
+    return worst
 
 
-def parameters(dc, tran, condition):
-    """The model's parameters (name -> value, SI) and the figures behind them."""
+def mean_between(time, value, start, stop):
+    """The mean of a waveform from start to stop (trapezoids, the ends interpolated)."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"{start:.6g} .. {stop:.6g} s lies outside the waveform")
+    total = 0.0
+    for index in range(1, len(time)):
+        t0, t1 = time[index - 1], time[index]
+        lo, hi = max(t0, start), min(t1, stop)
+        if hi > lo:
+            v0, v1 = value[index - 1], value[index]
+            at = [v0 + (v1 - v0) * (t - t0) / (t1 - t0) for t in (lo, hi)]
+            total += 0.5 * (at[0] + at[1]) * (hi - lo)
+    return total / (stop - start)
+
+
+def cap_terms(folder, v_l, window):
+    """From model_cap: the timing node's capacitance while charging and while discharging, each the mean over
+    CAP_SPAN of the window, from one pass up and one down in that state: C = (i_down - i_up) / (S_up + S_down)
+    with i the mean held current out of the node over the pass and S the pass's slope. Also the mean dc
+    current into the node, (i_up S_down + i_down S_up) / (S_up + S_down), which must be positive while
+    charging and negative while discharging."""
+    time, (vc, current, vsr) = vfcmeas.read_columns(os.path.join(folder, "model_cap.dat"), 3)
+    low, high = (v_l + share * window for share in CAP_SPAN)
+    found = {(level, edge): vfcmeas.crossings(time, vc, level, edge)
+             for level in (low, high) for edge in ("rise", "fall")}
+    counts = tuple(len(found[key]) for key in ((low, "rise"), (high, "rise"), (high, "fall"), (low, "fall")))
+    if counts != (3, 3, 2, 2):
+        raise MeasureError(f"model_cap.dat: the node crosses the span's ends {counts} times (rise low, rise high, "
+                           f"fall high, fall low), not (3, 3, 2, 2)")
+    passes = {"ch": ((found[low, "rise"][0], found[high, "rise"][0]), (found[high, "fall"][0], found[low, "fall"][0])),
+              "dn": ((found[low, "rise"][2], found[high, "rise"][2]), (found[high, "fall"][1], found[low, "fall"][1]))}
+    span = high - low
+    terms = {}
+    for name, sign in (("ch", 1), ("dn", -1)):
+        means, slopes = [], []
+        for start, stop in passes[name]:
+            if not start < stop:
+                raise MeasureError(f"model_cap.dat: a pass ends at {stop:.6g} s before it starts")
+            state = [v for t, v in zip(time, vsr) if start <= t <= stop]
+            if not state or min(sign * v for v in state) < 0.1:
+                raise MeasureError(f"model_cap.dat: the comparator is not "
+                                   f"{'charging' if sign > 0 else 'discharging'} on the pass from {start:.6g} s")
+            means.append(mean_between(time, current, start, stop))
+            slopes.append(span / (stop - start))
+        (i_up, i_down), (s_up, s_down) = means, slopes
+        terms[f"c_{name}"] = (i_down - i_up) / (s_up + s_down)
+        terms[f"i_{name}"] = (i_up * s_down + i_down * s_up) / (s_up + s_down)
+        if not terms[f"c_{name}"] > 0 or sign * terms[f"i_{name}"] <= 0:
+            raise MeasureError(f"model_cap.dat: C = {terms[f'c_{name}']:.4g} F, dc current {terms[f'i_{name}']:.4g} A "
+                               f"while {'charging' if sign > 0 else 'discharging'}")
+    return terms
+
+
+def timing_run_length(window, up, down):
+    """(tstep, tstop) of a model_timing run whose ramps rise at `up` and fall at `down` (V/s): it starts 20 mV
+    over V_H, turns at V_L, V_H and V_L, and ends three quarters of the window up the next charge ramp, so that
+    the cycle from the first charge ramp's mid to the next lies inside with the slope fit's samples."""
+    period = window / up + window / down
+    return period / SAMPLES_PER_PERIOD, 1.04 * ((2 * window + 0.02) / down + 1.8 * window / up)
+
+
+def timing_terms(folder, level, v_mid, half):
+    """From model_timing at one input level: its last whole cycle (ramp_cycle)."""
+    time, columns = vfcmeas.read_columns(os.path.join(folder, f"model_timing_{round(1e3 * level)}mv.dat"), 5)
+    return ramp_cycle((time, *columns), v_mid, half, time[0], time[-1])
+
+
+def parameters(dc, cap, timing, condition):
+    """The model's parameters (name -> value, SI) and the figures behind them, from model_dc and model_dac
+    (dc), model_cap (cap) and model_timing at each of LEVELS (timing)."""
     inputs = DC_INPUTS
     r_t = dc["r_t"]
     i_t = [(vin - err) / r_t for vin, err in zip(inputs, dc["verr"])]
@@ -322,24 +397,23 @@ def parameters(dc, tran, condition):
         params[f"k_b{bit}"] = k[1 << bit] - k[0]
     # superposition of the bits against code 63
     dac_err = params["k_base"] + sum(params[f"k_b{b}"] for b in range(6)) - k[63]
-    at200 = inputs.index(0.2)
+    min_step, min_step_code = dac_min_step([params[f"k_b{b}"] for b in range(6)])
+    at = {level: inputs.index(level) for level in LEVELS}
+    at200 = at[0.2]
     for name in ("up", "dn"):
         # relative change of the current per volt of the node, from 10% to 90% of the window at 200 mV
-        params["g_ch" if name == "up" else "g_dn"] = ((dc[f"i_{name}_hi"][at200] - dc[f"i_{name}_lo"][at200])
+        params["g_ch" if name == "up" else "g_dn"] = ((dc[f"i_{name}_hi"] - dc[f"i_{name}_lo"])
                                                       / (0.8 * w32 * dc[f"i_{name}"][at200]))
-    low, slow, fast = tran[0.05], tran[0.2], tran[0.4]
-    # effective capacitance: the current at the window's mid over the ramp's slope there, at 200 mV
-    params["c_ch"] = dc["i_up"][at200] / slow["up"]
-    params["c_dn"] = dc["i_dn"][at200] / slow["down"]
+    params["c_ch"], params["c_dn"] = cap["c_ch"], cap["c_dn"]
+    low, slow, fast = (timing[level] for level in sorted(LEVELS))
     half = 0.5 * w32
     for side, delay, slope, height in (("h", "delay_h", "up", "high"), ("l", "delay_l", "down", "low")):
         # the comparator's delay from the 200 and 400 mV slopes; what the turn's overshoot leaves beyond
         # S t_d(S) at all three slopes, as a line in S each side of the 200 mV slope
         t0, v_od = fit_delay(slow[slope], slow[delay], fast[slope], fast[delay])
-        rest = {level: one[height] - half - one[slope] * (t0 + v_od / one[slope])
-                for level, one in tran.items()}
+        rest = {level: one[height] - half - one[slope] * (t0 + v_od / one[slope]) for level, one in timing.items()}
         v_e, t_st = fit_edge(slow[slope], rest[0.2], fast[slope], rest[0.4])
-        v_e_lo, t_st_lo = fit_edge(low[slope], rest[0.05], slow[slope], rest[0.2])
+        v_e_lo, t_st_lo = fit_edge(low[slope], rest[min(LEVELS)], slow[slope], rest[0.2])
         params.update({f"t0_{side}": t0, f"vod_{side}": v_od, f"tst_{side}": t_st, f"ve_{side}": v_e,
                        f"tst_{side}_lo": t_st_lo, f"ve_{side}_lo": v_e_lo, f"s_{side}_mid": slow[slope]})
     params["n_grid"] = len(inputs)
@@ -348,7 +422,6 @@ def parameters(dc, tran, condition):
         params[f"grid_verr_{index}"] = dc["verr"][index]
         params[f"grid_ach_{index}"] = dc["i_up"][index] / i_t[index]
         params[f"grid_adn_{index}"] = dc["i_dn"][index] / i_t[index]
-    at400, at50 = inputs.index(0.4), inputs.index(0.05)
     figures = {
         "window_v": w32,
         "v_l_v": dc["v_l"],
@@ -356,27 +429,29 @@ def parameters(dc, tran, condition):
         "it_na": 1e9 * i_t[at200],
         "ich_na": 1e9 * dc["i_up"][at200],
         "idn_na": 1e9 * dc["i_dn"][at200],
-        "c_eff_pf": 1e12 * params["c_ch"],
-        "c_eff_dn_pf": 1e12 * params["c_dn"],
-        "c_eff_400_err_pct": 100 * ((dc["i_up"][at400] / fast["up"]) / params["c_ch"] - 1),
-        "c_eff_dn_400_err_pct": 100 * ((dc["i_dn"][at400] / fast["down"]) / params["c_dn"] - 1),
-        "c_eff_50_err_pct": 100 * ((dc["i_up"][at50] / low["up"]) / params["c_ch"] - 1),
-        "c_eff_dn_50_err_pct": 100 * ((dc["i_dn"][at50] / low["down"]) / params["c_dn"] - 1),
-        "delay_h_ns": 1e9 * slow["delay_h"],
-        "delay_l_ns": 1e9 * slow["delay_l"],
-        "delay_h_400_ns": 1e9 * fast["delay_h"],
-        "delay_l_400_ns": 1e9 * fast["delay_l"],
-        "delay_h_50_ns": 1e9 * low["delay_h"],
-        "delay_l_50_ns": 1e9 * low["delay_l"],
-        "excursion_v": slow["high"] + slow["low"],
-        "excursion_400_v": fast["high"] + fast["low"],
-        "excursion_50_v": low["high"] + low["low"],
+        "c_ch_pf": 1e12 * params["c_ch"],
+        "c_dn_pf": 1e12 * params["c_dn"],
+    }
+    # the timing bench's own C: model_dc's current at the window's mid over the ramp's slope there
+    for level in sorted(LEVELS, reverse=True):
+        one, mv = timing[level], round(1e3 * level)
+        for name, current, slope in (("ch", "i_up", "up"), ("dn", "i_dn", "down")):
+            ramp = dc[current][at[level]] / one[slope]
+            figures[f"c_{name}_ramp_{mv}mv_err_pct"] = 100 * (ramp / params[f"c_{name}"] - 1)
+    for level in sorted(LEVELS, reverse=True):
+        one, mv = timing[level], round(1e3 * level)
+        figures[f"delay_h_{mv}mv_ns"] = 1e9 * one["delay_h"]
+        figures[f"delay_l_{mv}mv_ns"] = 1e9 * one["delay_l"]
+        figures[f"excursion_{mv}mv_v"] = one["high"] + one["low"]
+    figures.update({
         "dac_superposition_err_pct": 100 * dac_err,
         "k_code0": k[0],
         "k_code63": k[63],
+        "dac_min_step_lsb": min_step,
+        "dac_min_step_code": min_step_code,
         "fout_high_charging": int(slow["fout_high_charging"]),
-    }
-    if not all(one["fout_high_charging"] for one in tran.values()):
+    })
+    if not all(one["fout_high_charging"] for one in timing.values()):
         raise MeasureError("the output is not high while the node charges, as the model assumes")
     for name in ("t0_h", "vod_h", "tst_h", "ve_h", "tst_h_lo", "ve_h_lo",
                  "t0_l", "vod_l", "tst_l", "ve_l", "tst_l_lo", "ve_l_lo"):
@@ -388,7 +463,8 @@ def parameters(dc, tran, condition):
 def write_params(path, params, note):
     with open(path, "w") as handle:
         handle.write(f"# pievfc_model parameters: {note}\n")
-        handle.write("# written by scripts/model.py from benches/blocks/model_dc.sp and model_tran.sp; SI units\n")
+        handle.write("# written by scripts/model.py from benches/blocks/model_dc.sp, model_dac.sp, model_cap.sp and "
+                     "model_timing.sp; SI units\n")
         for name, value in params.items():
             handle.write(f"{name} = {value:.12g}\n")
 
@@ -444,38 +520,65 @@ def header_at(header, folder, vdd=None, temp=None):
 
 
 def ngspice(folder, name, header, netlist, body, params="", timeout=TIMEOUT):
-    """Run one deck: the header, the netlist signoff supplies (its cells come first, so the bench's own
-    copies are ignored), then the bench. A deck already simulated with the same text and includes (the
-    trim and drift benches at one process, the model bench's fault run) is taken from scripts/simcache.py's
-    store."""
+    """Run one deck in `folder`: the header, the netlist signoff supplies (its cells come first, so the bench's
+    own copies are ignored), the bench, then `params` (.param lines). ngspice's CPU seconds go to stderr."""
     os.makedirs(folder, exist_ok=True)
-    deck = os.path.join(folder, name + ".sp")
+    deck = os.path.abspath(os.path.join(folder, name + ".sp"))
     with open(deck, "w") as handle:
         handle.write(f"* {name}\n.include {header}\n.include {netlist}\n.include {body}\n{params}.end\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        returncode, log, _ = simcache.run(deck, folder, timeout)
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise MeasureError(f"ngspice timed out on {deck}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"ngspice {name}: {cpu:.1f} s cpu", file=sys.stderr)
+    log = done.stdout + done.stderr
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(log)
-    if returncode != 0 or re.search(r"(?mi)^\s*error|timestep too small|no such vector|fatal", log):
+    if done.returncode != 0 or re.search(r"(?mi)^\s*error|timestep too small|no such vector|fatal", log):
         raise MeasureError(f"ngspice failed on {deck}: see {name}.log")
     return log
 
 
+def spice_params(**values):
+    """.param lines for a deck, one a value."""
+    return "".join(f".param {name}={value:.9g}\n" for name, value in values.items())
+
+
 def extract(folder, header, netlist, condition):
-    """Both block benches in `folder`; writes the parameter file there; returns (path, figures)."""
-    log = ngspice(folder, "model_dc", header, netlist, os.path.join(ROOT, "benches", "blocks", "model_dc.sp"))
+    """The block benches in `folder`, each after the ones whose results it takes; writes the parameter file
+    there; returns (path, figures, {level: model_timing's cycle})."""
+    blocks = os.path.join(ROOT, "benches", "blocks")
+    log = ngspice(folder, "model_dc", header, netlist, os.path.join(blocks, "model_dc.sp"))
     dc = dc_terms(folder, log)
-    ngspice(folder, "model_dac", header, netlist, os.path.join(ROOT, "benches", "blocks", "model_dac.sp"))
+    ngspice(folder, "model_dac", header, netlist, os.path.join(blocks, "model_dac.sp"))
     dc.update(dac_terms(folder))
-    half = 0.5 * dc["window"][32]
-    ngspice(folder, "model_tran", header, netlist, os.path.join(ROOT, "benches", "blocks", "model_tran.sp"))
-    tran = tran_terms(folder, dc["v_l"] + half, half)
-    params, figures = parameters(dc, tran, condition)
+    window, v_l = dc["window"][32], dc["v_l"]
+    i_t = {level: (level - dc["verr"][DC_INPUTS.index(level)]) / dc["r_t"] for level in LEVELS}
+    at200 = DC_INPUTS.index(0.2)
+    ngspice(folder, "model_cap", header, netlist, os.path.join(blocks, "model_cap.sp"),
+            spice_params(it=i_t[0.2], vl=v_l, win=window, slope=dc["i_up"][at200] / C_GUESS, tsettle=CAP_SETTLE))
+    cap = cap_terms(folder, v_l, window)
+    timing = {}
+    for level in LEVELS:
+        index = DC_INPUTS.index(level)
+        tstep, tstop = timing_run_length(window, dc["i_up"][index] / cap["c_ch"], dc["i_dn"][index] / cap["c_dn"])
+        name = f"model_timing_{round(1e3 * level)}mv"
+        written = os.path.join(folder, "model_timing.dat")
+        if os.path.exists(written):
+            os.remove(written)
+        ngspice(folder, name, header, netlist, os.path.join(blocks, "model_timing.sp"),
+                spice_params(it=i_t[level], vh=v_l + window, tstep=tstep, tstop=tstop))
+        if not os.path.exists(written):
+            raise MeasureError(f"{name} wrote no waveform")
+        os.replace(written, os.path.join(folder, name + ".dat"))
+        timing[level] = timing_terms(folder, level, v_l + 0.5 * window, 0.5 * window)
+    params, figures = parameters(dc, cap, timing, condition)
     path = os.path.join(folder, PARAMS_NAME)
     write_params(path, params, f"{condition[0]:g} V, {condition[1]:g} C")
-    return path, figures, tran
+    return path, figures, timing
 
 
 def run_model(params, folder, code=32, vin_lo=0.2, vin_hi=None, points=1, periods=8):
@@ -539,14 +642,15 @@ def error_pct(model, spice):
 def bench():
     header, netlist, folder = spice_env()
     condition = (float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
-    path, figures, tran = extract(folder, header, netlist, condition)
-    f_model = run_model(path, folder)[0][1]
-    f_model_400 = run_model(path, folder, vin_lo=0.4)[0][1]
-    f_spice = transistor_f200(folder, header, netlist)
-    # the model at the block bench's own 400 mV cycle: a check of the slopes there (C from 200 mV)
-    print(f"f_model_400_err_pct = {error_pct(f_model_400, 1 / tran[0.4]['period']):.4g}")
+    path, figures, timing = extract(folder, header, netlist, condition)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    # the model at each level against the timing bench's own cycle there (its C from model_cap)
+    for level in sorted(LEVELS, reverse=True):
+        f_level = run_model(path, folder, vin_lo=level)[0][1]
+        print(f"f_model_vs_timing_{round(1e3 * level)}mv_pct = {error_pct(f_level, 1 / timing[level]['period']):.4g}")
+    f_model = run_model(path, folder)[0][1]
+    f_spice = transistor_f200(folder, header, netlist)
     print(f"f_model_khz = {f_model / 1e3:.6g}")
     print(f"f_spice_khz = {f_spice / 1e3:.6g}")
     print(f"f_err_pct = {error_pct(f_model, f_spice):.4g}")
@@ -692,7 +796,7 @@ def against(argv):
         for vin in sorted(spice):
             (_, freq), = run_model(params, os.path.join(ROOT, "build", "against", corner, f"{vin:g}"), vin_lo=vin)
             err = error_pct(freq, spice[vin])
-            taken = "taken" if any(abs(vin - level) < 1e-9 for level in TRAN_LEVELS) else "not taken"
+            taken = "taken" if any(abs(vin - level) < 1e-9 for level in LEVELS) else "not taken"
             print(f"{corner} {1e3 * vin:5.0f} mV: f_model_khz = {freq / 1e3:.6g}  f_spice_khz = "
                   f"{spice[vin] / 1e3:.6g}  err_pct = {err:+.3f}  (timing terms {taken} here)")
             if taken == "not taken" and (worst is None or abs(err) > abs(worst[0])):

@@ -121,8 +121,7 @@ def header_at(temp):
 
 def simulate(bench, code, name, temp=None):
     """One deck of benches/ at a trim code (set after it) on the whole converter, run by model.ngspice; its
-    fout.dat, renamed. The trim and drift benches at one process confirm the same code: the second takes the
-    first's run from scripts/simcache.py's store."""
+    fout.dat, renamed."""
     folder = os.environ["SIGNOFF_DIR"]
     written = os.path.join(folder, "fout.dat")
     if os.path.exists(written):

@@ -246,8 +246,10 @@ def test_ramp_cycle_output_polarity():
     assert not m.ramp_cycle(inverted, 0.55, 0.1, 0.0, run[0][-1])["fout_high_charging"]
 
 
-def test_ramp_cycle_needs_three_ramps():
+def test_ramp_cycle_needs_two_charge_ramps():
     run, period = triangle(0.07e6, 0.06e6, 0.45, 0.65, 30e-9, 40e-9, 0, 0, cycles=1.5)
+    assert m.ramp_cycle(run, 0.55, 0.1, 0.0, run[0][-1])["period"] == pytest.approx(period, rel=1e-6)
+    run, _ = triangle(0.07e6, 0.06e6, 0.45, 0.65, 30e-9, 40e-9, 0, 0, cycles=0.9)
     with pytest.raises(MeasureError):
         m.ramp_cycle(run, 0.55, 0.1, 0.0, run[0][-1])
 
@@ -280,7 +282,7 @@ def test_fit_delay_and_edge_known_answer_both_orders():
 
 def test_parameters_recover_a_known_circuit(tmp_path):
     """Synthetic block-bench results of a known circuit give back its parameters, and the model then gives
-    back its periods at both slopes."""
+    back its periods at the three slopes."""
     v_l, window, r_t = 0.45, 0.2, 666666.667
     t0_h, vod_h, tst_h, ve_h, tst_h_lo, ve_h_lo = 24e-9, 0.5e-3, 3e-9, 1.4e-3, 6e-9, 1.2e-3
     t0_l, vod_l, tst_l, ve_l, tst_l_lo, ve_l_lo = 29e-9, -0.7e-3, 1e-9, 0.8e-3, 4e-9, 0.5e-3
@@ -288,37 +290,166 @@ def test_parameters_recover_a_known_circuit(tmp_path):
     inputs = m.DC_INPUTS
     i_up = [0.9988 * vin / r_t for vin in inputs]
     i_dn = [0.97 * vin / r_t for vin in inputs]
+    at200 = inputs.index(0.2)
     dc = {"r_t": r_t, "v_l": v_l, "verr": [0.0] * len(inputs),
-          "window": {code: window * (75 + code) / 107 for code in (0, 1, 2, 4, 8, 16, 32, 63)},
-          "i_up": i_up, "i_dn": i_dn, "i_up_lo": i_up, "i_up_hi": i_up, "i_dn_lo": i_dn, "i_dn_hi": i_dn}
-    tran, periods = {}, {}
-    mid_up, mid_down = i_up[inputs.index(0.2)] / c_ch, i_dn[inputs.index(0.2)] / c_dn
+          "window": {code: window * (70 + code) / 102 for code in (0, 1, 2, 4, 8, 16, 32, 63)},
+          "i_up": i_up, "i_dn": i_dn, "i_up_lo": 1.001 * i_up[at200], "i_up_hi": 0.999 * i_up[at200],
+          "i_dn_lo": 0.99 * i_dn[at200], "i_dn_hi": 1.01 * i_dn[at200]}
+    cap = {"c_ch": c_ch, "c_dn": c_dn}
+    timing, periods = {}, {}
+    mid_up, mid_down = i_up[at200] / c_ch, i_dn[at200] / c_dn
     # the edges of the low segment meet the high ones at the 200 mV slopes
     ve_h_lo = ve_h + mid_up * (tst_h - tst_h_lo)
     ve_l_lo = ve_l + mid_down * (tst_l - tst_l_lo)
-    for level in (0.4, 0.2, 0.05):
+    for level in (0.4, 0.2, 0.025):
         at = inputs.index(level)
         up, down = i_up[at] / c_ch, i_dn[at] / c_dn
         rest_h = ve_h + up * tst_h if level >= 0.2 else ve_h_lo + up * tst_h_lo
         rest_l = ve_l + down * tst_l if level >= 0.2 else ve_l_lo + down * tst_l_lo
         run, periods[level] = triangle(up, down, v_l, v_l + window, t0_h + vod_h / up, t0_l + vod_l / down,
-                                       rest_h, rest_l, cycles=4, step=2e-10 / level)
-        tran[level] = m.ramp_cycle(run, v_l + window / 2, window / 2, 0.0, run[0][-1])
-    params, figures = m.parameters(dc, tran, (1.2, 27.0))
+                                       rest_h, rest_l, cycles=2.2, step=2e-10 / level)
+        timing[level] = m.ramp_cycle(run, v_l + window / 2, window / 2, 0.0, run[0][-1])
+    params, figures = m.parameters(dc, cap, timing, (1.2, 27.0))
     for name, value in (("c_ch", c_ch), ("c_dn", c_dn), ("t0_h", t0_h), ("vod_h", vod_h), ("tst_h", tst_h),
                         ("ve_h", ve_h), ("tst_h_lo", tst_h_lo), ("ve_h_lo", ve_h_lo), ("t0_l", t0_l),
                         ("vod_l", vod_l), ("tst_l", tst_l), ("ve_l", ve_l), ("tst_l_lo", tst_l_lo),
                         ("ve_l_lo", ve_l_lo), ("s_h_mid", mid_up), ("s_l_mid", mid_down)):
         assert params[name] == pytest.approx(value, rel=1e-3, abs=2e-12 if name.startswith("t") else 2e-6), name
     assert params["iref_rth"] == pytest.approx(window)
-    assert params["k_base"] + params["k_b5"] == pytest.approx(1.0)
-    assert figures["c_eff_pf"] == pytest.approx(4.36, rel=1e-4)
+    assert params["k_base"] == pytest.approx(70 / 102) and params["k_base"] + params["k_b5"] == pytest.approx(1.0)
+    # the currents fall 0.2% from 10 to 90% while charging and rise 2% while discharging
+    assert params["g_ch"] == pytest.approx(-0.002 / (0.8 * window)) and params["g_dn"] == pytest.approx(0.02 / (0.8 * window))
+    assert figures["c_ch_pf"] == pytest.approx(4.36, rel=1e-6) and figures["c_dn_pf"] == pytest.approx(4.34, rel=1e-6)
+    assert figures["c_ch_ramp_200mv_err_pct"] == pytest.approx(0, abs=1e-3)
+    assert figures["k_code0"] == pytest.approx(70 / 102) and figures["k_code63"] == pytest.approx(133 / 102)
+    assert figures["dac_min_step_lsb"] == pytest.approx(1.0)
+    assert figures["excursion_200mv_v"] == pytest.approx(timing[0.2]["high"] + timing[0.2]["low"])
     path = tmp_path / "p.txt"
     m.write_params(str(path), params, "synthetic")
     assert m.read_params(str(path))["c_ch"] == pytest.approx(c_ch, rel=1e-9)
-    for level in (0.4, 0.2, 0.05):
+    for level in (0.4, 0.2, 0.025):
         (_, freq), = m.run_model(str(path), str(tmp_path), vin_lo=level)
         assert freq == pytest.approx(1 / periods[level], rel=2e-4)
+
+
+# ---- the DAC's steps ---------------------------------------------------------------------------------------
+
+def test_dac_min_step_known_answer():
+    ideal = [1, 2, 4, 8, 16, 32]
+    assert m.dac_min_step([w / 102 for w in ideal])[0] == pytest.approx(1.0)
+    # one MSB finger on bit 4: 31 against 17 + 8 + 4 + 2 + 1 = 32, -1 finger at the 31/32 carry
+    step, code = m.dac_min_step([1, 2, 4, 8, 17, 31])
+    assert step == pytest.approx(-1.0) and code == 31
+    # the negative step at the 15/16 carry instead, and a worse one there than a lesser one at 31/32
+    step, code = m.dac_min_step([1, 2, 4, 9, 15, 32])
+    assert step == pytest.approx(-1.0) and code == 15
+    step, code = m.dac_min_step([1, 2, 4, 10, 14, 32.5])
+    assert code == 15 and step == pytest.approx((14 - 17) / (63.5 / 63))
+    step, code = m.dac_min_step([1, 2, 4, 8.4, 16.5, 30.1])
+    assert code == 31 and step == pytest.approx((30.1 - 31.9) / (62.0 / 63))
+    # a gain error alone leaves the steps at 1 LSB
+    assert m.dac_min_step([1.01 * w for w in ideal])[0] == pytest.approx(1.0)
+
+
+def test_dac_min_step_garbled_fails():
+    with pytest.raises(MeasureError):
+        m.dac_min_step([1, 2, 4, 8, 16])
+    with pytest.raises(MeasureError):
+        m.dac_min_step([0] * 6)
+
+
+# ---- the capacitance bench --------------------------------------------------------------------------------
+
+def write_cap(folder, c_ch, c_dn, i_ch, i_dn, v_l=0.45, window=0.2, slope=7e4, settle=5e-6, step=5e-9, lost=None):
+    """model_cap.dat as the deck's hold source makes it: VC on its piecewise-linear path, the current out of
+    the node I_dc(V) - C(V) dV/dt and VS - VR (+0.33 V charging, -0.33 V discharging, turning where VC passes
+    V_H). c_* and i_* are functions of VC; `lost` = a time at which the state is wrong for 100 ns."""
+    start, top, bot, over = v_l - 0.02, v_l + 0.92 * window, v_l + 0.08 * window, v_l + window + 0.03
+    corners = [(0.0, start)]
+    for target in (top, bot, over):
+        corners.append((corners[-1][0] + abs(target - corners[-1][1]) / slope, target))
+    corners.append((corners[-1][0] + settle, over))
+    for target in (bot, top):
+        corners.append((corners[-1][0] + abs(target - corners[-1][1]) / slope, target))
+    turned = None
+    with open(os.path.join(folder, "model_cap.dat"), "w") as handle:
+        t = 0.0
+        while t <= corners[-1][0]:
+            segment = next(i for i in range(1, len(corners)) if t <= corners[i][0])
+            (t0, v0), (t1, v1) = corners[segment - 1], corners[segment]
+            rate = (v1 - v0) / (t1 - t0)
+            vc = v0 + rate * (t - t0)
+            if turned is None and vc > v_l + window:
+                turned = t
+            charging = turned is None
+            current = (i_ch(vc) - c_ch(vc) * rate) if charging else (i_dn(vc) - c_dn(vc) * rate)
+            vsr = 0.33 if charging else -0.33
+            if lost is not None and lost <= t < lost + 100e-9:
+                vsr = -vsr
+            handle.write(f"{t:.9e} {vc:.9e} {t:.9e} {current:.9e} {t:.9e} {vsr:.6e}\n")
+            t += step
+    return corners
+
+
+def test_cap_terms_known_answer_both_states(tmp_path):
+    # C and the dc current vary linearly over the window, so their means over 10..90% are their values at its mid
+    mid = 0.55
+    for c_ch, c_dn in ((4.36e-12, 4.30e-12), (4.30e-12, 4.36e-12)):
+        write_cap(str(tmp_path), lambda v: c_ch * (1 + 0.5 * (v - mid)), lambda v: c_dn * (1 - 0.3 * (v - mid)),
+                  lambda v: 300e-9 * (1 - 0.01 * (v - mid)), lambda v: -290e-9 * (1 + 0.04 * (v - mid)))
+        terms = m.cap_terms(str(tmp_path), 0.45, 0.2)
+        assert terms["c_ch"] == pytest.approx(c_ch, rel=1e-4) and terms["c_dn"] == pytest.approx(c_dn, rel=1e-4)
+        assert terms["i_ch"] == pytest.approx(300e-9, rel=1e-4) and terms["i_dn"] == pytest.approx(-290e-9, rel=1e-4)
+
+
+def test_cap_terms_state_lost_fails(tmp_path):
+    args = (lambda v: 4.36e-12, lambda v: 4.3e-12, lambda v: 300e-9, lambda v: -290e-9)
+    corners = write_cap(str(tmp_path), *args)
+    # inside the charging up pass and inside the discharging down pass
+    for lost in (0.5 * (corners[0][0] + corners[1][0]), 0.5 * (corners[4][0] + corners[5][0])):
+        write_cap(str(tmp_path), *args, lost=lost)
+        with pytest.raises(MeasureError):
+            m.cap_terms(str(tmp_path), 0.45, 0.2)
+
+
+def test_cap_terms_garbled_fails(tmp_path):
+    args = (lambda v: 4.36e-12, lambda v: 4.3e-12, lambda v: 300e-9, lambda v: -290e-9)
+    write_cap(str(tmp_path), *args)
+    path = tmp_path / "model_cap.dat"
+    lines = path.read_text().splitlines()
+    # the run cut short in the discharging state's last pass
+    path.write_text("\n".join(lines[:len(lines) * 3 // 4]) + "\n")
+    with pytest.raises(MeasureError):
+        m.cap_terms(str(tmp_path), 0.45, 0.2)
+    path.write_text("\n".join(lines[:10] + ["1e-6 0.5 1e-6 x 1e-6 0.33"] + lines[10:]) + "\n")
+    with pytest.raises(MeasureError):
+        m.cap_terms(str(tmp_path), 0.45, 0.2)
+    # the window read wrong: the span's ends are not crossed as the deck crosses them
+    write_cap(str(tmp_path), *args)
+    with pytest.raises(MeasureError):
+        m.cap_terms(str(tmp_path), 0.45, 0.3)
+    path.unlink()
+    with pytest.raises(MeasureError):
+        m.cap_terms(str(tmp_path), 0.45, 0.2)
+
+
+def test_mean_between_known_answer():
+    time = [0.0, 1.0, 2.0, 4.0]
+    value = [0.0, 2.0, 2.0, 6.0]
+    assert m.mean_between(time, value, 0.0, 4.0) == pytest.approx((1 + 2 + 8) / 4)
+    assert m.mean_between(time, value, 0.5, 3.0) == pytest.approx((0.75 + 2 + 3) / 2.5)
+    with pytest.raises(MeasureError):
+        m.mean_between(time, value, 1.0, 5.0)
+
+
+def test_timing_run_length():
+    # 0.2 V at 70 and 66 kV/s: a period of 5.88 us; the run ends after 1.1 periods and 0.8 of a charge ramp
+    tstep, tstop = m.timing_run_length(0.2, 70e3, 66e3)
+    period = 0.2 / 70e3 + 0.2 / 66e3
+    assert tstep == pytest.approx(period / m.SAMPLES_PER_PERIOD)
+    assert tstop == pytest.approx(1.04 * (0.42 / 66e3 + 0.36 / 70e3))
+    # the slopes are not swapped: two discharge ramps and most of a charge ramp
+    assert m.timing_run_length(0.2, 66e3, 70e3)[1] == pytest.approx(1.04 * (0.42 / 70e3 + 0.36 / 66e3))
 
 
 # ---- files -----------------------------------------------------------------------------------------------
@@ -368,20 +499,26 @@ def test_header_at(tmp_path):
 LOG = "mdc r_t 666000\nmdc v_l 0.45\nmdc window 0.2\n"
 
 
-def write_dc(folder, lost=None):
-    """model_dc_up.dat and _dn.dat with I_CH = 1.5 uA/V * VIN and I_DN = 1.45 uA/V * VIN (V_L 0.45 V, window
-    0.2 V); `lost` = (file, hold index, input) puts the comparator in the wrong state there."""
-    for name, holds, sign in (("up", m.DC_HOLDS_UP, 1), ("dn", m.DC_HOLDS_DN, -1)):
+def write_dc(folder, lost=None, plans=None):
+    """model_dc_up.dat and _dn.dat, points at every half index of the plans (DC_UP, DC_DN), with
+    I_CH = 1.5 uA/V * VIN and I_DN = 1.45 uA/V * VIN at the window's mid (V_L 0.45 V, window 0.2 V), each
+    changing with the hold (I_CH by -5%, I_DN by +10% per window); `lost` = (file, point) puts the comparator
+    in the wrong state there."""
+    for name, plan, sign, slope in (("up", m.DC_UP, 1, -0.05), ("dn", m.DC_DN, -1, 0.1)):
+        plan = plans[name] if plans else plan
         with open(os.path.join(folder, f"model_dc_{name}.dat"), "w") as handle:
-            for vin in (m.DC_INPUTS if sign > 0 else m.DC_INPUTS[::-1]):
-                for hold_index, hold in enumerate(holds):
-                    current = 1.5e-6 * vin if sign > 0 else -1.45e-6 * vin
-                    vsr = 0.33 * sign
-                    if lost == (name, hold_index, vin):
-                        vsr = -vsr
-                    vc = 0.45 + 0.2 * hold
-                    values = (vc, current, vsr, -1e-4, 0.65, 0.45, vin)
-                    handle.write(" ".join(f"{vc:.6e} {value:.9e}" for value in values) + "\n")
+            for point in range(2 * len(plan) - 1):
+                a, b = plan[point // 2], plan[min(point // 2 + 1, len(plan) - 1)]
+                share = 0.5 * (point % 2)
+                hold, vin = a[0] + share * (b[0] - a[0]), a[1] + share * (b[1] - a[1])
+                current = sign * (1.5e-6 if sign > 0 else 1.45e-6) * vin * (1 + slope * (hold - 0.5))
+                vsr = 0.33 * sign
+                if lost == (name, point):
+                    vsr = -vsr
+                vc = 0.45 + 0.2 * hold
+                values = (vc, current, vsr, -1e-4 - 1e-3 * vin, 0.65, 0.45, vin)
+                x = 0.5 * point
+                handle.write(" ".join(f"{x:.6e} {value:.9e}" for value in values) + "\n")
 
 
 def test_dc_terms_known_answer(tmp_path):
@@ -390,25 +527,28 @@ def test_dc_terms_known_answer(tmp_path):
     at = m.DC_INPUTS.index(0.2)
     assert terms["r_t"] == 666000
     assert terms["i_up"][at] == pytest.approx(0.3e-6) and terms["i_dn"][at] == pytest.approx(0.29e-6)
-    assert terms["v_l"] == pytest.approx(0.45) and terms["verr"][at] == pytest.approx(-1e-4)
+    assert terms["i_up"][0] == pytest.approx(1.5e-6 * 0.025) and terms["i_dn"][-1] == pytest.approx(1.45e-6 * 0.4)
+    # 10% and 90% of the window at 200 mV, each state's own, not swapped
+    assert terms["i_up_lo"] == pytest.approx(0.3e-6 * 1.02) and terms["i_up_hi"] == pytest.approx(0.3e-6 * 0.98)
+    assert terms["i_dn_lo"] == pytest.approx(0.29e-6 * 0.96) and terms["i_dn_hi"] == pytest.approx(0.29e-6 * 1.04)
+    assert terms["v_l"] == pytest.approx(0.45) and terms["verr"][at] == pytest.approx(-3e-4)
+    assert terms["verr"][-1] == pytest.approx(-5e-4)
 
 
 def test_dc_terms_state_lost_fails(tmp_path):
-    for lost in (("up", 1, 0.1), ("dn", 2, 0.025)):
+    # a point between the plan's points counts too
+    for lost in (("up", 3), ("dn", 38), ("up", 20)):
         write_dc(str(tmp_path), lost)
         with pytest.raises(MeasureError):
             m.dc_terms(str(tmp_path), LOG)
 
 
-def test_dc_terms_sweeps_swapped_fails(tmp_path):
-    """The input as the inner sweep (the deck's former order) must not read as the present one."""
-    for name, holds, sign in (("up", m.DC_HOLDS_UP, 1), ("dn", m.DC_HOLDS_DN, -1)):
-        with open(tmp_path / f"model_dc_{name}.dat", "w") as handle:
-            for hold in holds:
-                for vin in m.DC_INPUTS:
-                    vc = 0.45 + 0.2 * hold
-                    values = (vc, sign * 1.5e-6 * vin, 0.33 * sign, -1e-4, 0.65, 0.45, vin)
-                    handle.write(" ".join(f"{vc:.6e} {value:.9e}" for value in values) + "\n")
+def test_dc_terms_plan_order_fails(tmp_path):
+    """Sweeps in another order than the plan's (the input falling while charging) must not read."""
+    write_dc(str(tmp_path), plans={"up": [(h, 0.425 - v) for h, v in m.DC_UP], "dn": m.DC_DN})
+    with pytest.raises(MeasureError):
+        m.dc_terms(str(tmp_path), LOG)
+    write_dc(str(tmp_path), plans={"up": m.DC_UP, "dn": [(0.5 if h == 0.1 else h, v) for h, v in m.DC_DN]})
     with pytest.raises(MeasureError):
         m.dc_terms(str(tmp_path), LOG)
 
@@ -416,6 +556,11 @@ def test_dc_terms_sweeps_swapped_fails(tmp_path):
 def test_dc_terms_garbled_fails(tmp_path):
     write_dc(str(tmp_path))
     (tmp_path / "model_dc_dn.dat").write_text(" 0 0.2 0 0.45 0 38.4\n")
+    with pytest.raises(MeasureError):
+        m.dc_terms(str(tmp_path), LOG)
+    write_dc(str(tmp_path))
+    lines = (tmp_path / "model_dc_up.dat").read_text().splitlines()
+    (tmp_path / "model_dc_up.dat").write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(MeasureError):
         m.dc_terms(str(tmp_path), LOG)
     write_dc(str(tmp_path))
@@ -434,10 +579,10 @@ def test_dac_terms_known_answer_and_order(tmp_path):
                 x = step * m.DAC_STEP
                 low = min(int(x), len(codes) - 1)
                 code = codes[low]     # the pins read the code at whole steps
-                handle.write(f"{x:.4f} {0.2 * (75 + code) / 107:.9e} {x:.4f} 0.45 {x:.4f} {1.2 * code:.6e}\n")
+                handle.write(f"{x:.4f} {0.2 * (70 + code) / 102:.9e} {x:.4f} 0.45 {x:.4f} {1.2 * code:.6e}\n")
     write(m.DAC_CODES)
     terms = m.dac_terms(str(tmp_path))
-    assert terms["window"][0] == pytest.approx(0.2 * 75 / 107) and terms["window"][63] == pytest.approx(0.2 * 138 / 107)
+    assert terms["window"][0] == pytest.approx(0.2 * 70 / 102) and terms["window"][63] == pytest.approx(0.2 * 133 / 102)
     # a sequence that is not the bench's fails
     write((32, 1, 0, 0, 2, 0, 4, 0, 8, 0, 16, 63, 32))
     with pytest.raises(MeasureError):
@@ -480,3 +625,32 @@ def test_staircase_garbled_fails(tmp_path, text):
 def test_staircase_missing_fails(tmp_path):
     with pytest.raises(MeasureError):
         m.staircase(str(tmp_path / "none.log"))
+
+
+# ---- the timing core of the block benches ----------------------------------------------------------------
+
+def subckt_lines(path, name):
+    """The element lines of one subcircuit, lower case, blanks collapsed."""
+    lines, inside = [], False
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt" and words[1].lower() == name:
+                inside = True
+            elif words[0].lower() == ".ends" and inside:
+                return lines
+            elif inside:
+                lines.append(" ".join(words).lower())
+    raise AssertionError(f"{path}: no subcircuit {name}")
+
+
+def test_timing_core_is_the_macro_core_less_the_v_to_i():
+    core = subckt_lines(os.path.join(ROOT, "spice", "pievfc.spice"), "pievfc_core")
+    bench = subckt_lines(os.path.join(ROOT, "benches", "blocks", "model_core.inc"), "timing_core")
+    # the input ota, the follower and R_T, and the wire loads of the two nets only they touch
+    v_to_i = [line for line in core if line.split()[0] in ("xotav", "xvtoi")
+              or line.split()[1] in ("gv", "fbv") and line.endswith("cparasitic c=2f")]
+    assert len(v_to_i) == 4
+    assert sorted(bench) == sorted(line for line in core if line not in v_to_i)

@@ -22,12 +22,12 @@ C {iopin.sym} -600 -120 0 0 {name=p15 lab=IBC}
 C {iopin.sym} -600 -80 0 0 {name=p17 lab=IBO}
 C {iopin.sym} -600 -60 0 0 {name=p18 lab=VBP}
 T {reference loop: vref across r19} -40 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPD l=20u w=53.5u ng=107 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPD l=20u w=51u ng=102 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 -270 0 1 {name=l2 lab=PD}
 C {lab_pin.sym} -20 -300 0 0 {name=l3 lab=PD}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=VDD}
-T {mirror input, 107 fingers: lsb = 1 finger, k(32) = 107/107; l=20u: dnl sigma 0.13 lsb} 70 -320 0 0 0.2 0.2 {}
+T {mirror input, 102 fingers: lsb = 1 finger, k(32) = 102/102; l=20u: dnl sigma 0.13 lsb} 70 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=MF l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 1 {name=l5 lab=PD}
 C {lab_pin.sym} 20 -120 0 1 {name=l6 lab=FB}
@@ -135,14 +135,14 @@ C {lab_pin.sym} 800 540 0 0 {name=lrs10_2 lab=ro_6}
 C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=RS11 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 570 0 0 {name=lrs11_1 lab=ro_6}
 C {lab_pin.sym} 800 630 0 0 {name=lrs11_2 lab=VSS}
-T {r_off: 7 units carry all 138 dac fingers: v_l fixed at 0.45 v} 830 220 0 0 0.2 0.2 {}
-T {dac: fixed 75/107 and bits 1..32/107} 1060 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=MDF l=20u w=37.5u ng=75 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {r_off: 7 units carry all 133 dac fingers: v_l fixed at 0.456 v} 830 220 0 0 0.2 0.2 {}
+T {dac: fixed 70/102 and bits 1..32/102: k 0.686 .. 1.304} 1060 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=MDF l=20u w=35u ng=70 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -330 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 1120 -270 0 1 {name=l66 lab=DF}
 C {lab_pin.sym} 1080 -300 0 0 {name=l67 lab=PD}
 C {lab_pin.sym} 1120 -300 0 1 {name=l68 lab=VDD}
-T {fixed part 0.70 i_ref} 1170 -320 0 0 0.2 0.2 {}
+T {fixed part 70/102 i_ref} 1170 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -150 0 0 {name=MSF l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -180 0 1 {name=l69 lab=DF}
 C {lab_pin.sym} 1120 -120 0 1 {name=l70 lab=VHR}
@@ -309,12 +309,12 @@ C {lab_pin.sym} 3220 300 0 1 {name=l190 lab=VSS}
 C {lab_pin.sym} 3180 270 0 0 {name=l191 lab=TRIM5}
 C {lab_pin.sym} 3220 270 0 1 {name=l192 lab=VSS}
 T {bias: sinks of i_ref/2, vbp} 3610 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3650 -300 0 0 {name=MPB l=20u w=25.5u ng=51 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3650 -300 0 0 {name=MPB l=20u w=24.5u ng=49 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3670 -330 0 1 {name=l193 lab=VDD}
 C {lab_pin.sym} 3670 -270 0 1 {name=l194 lab=NBD}
 C {lab_pin.sym} 3630 -300 0 0 {name=l195 lab=PD}
 C {lab_pin.sym} 3670 -300 0 1 {name=l196 lab=VDD}
-T {51 fingers: 238 na, +5% dibl at pin} 3720 -320 0 0 0.2 0.2 {}
+T {49 of 102 fingers: 240 na, +5% dibl at pin} 3720 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3650 -150 0 0 {name=MNB l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3670 -180 0 1 {name=l197 lab=NBD}
 C {lab_pin.sym} 3670 -120 0 1 {name=l198 lab=VSS}
