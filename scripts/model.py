@@ -132,54 +132,61 @@ def slope_at(time, value, at, centre, span):
 def turn_heights(rise, fall, next_rise, up, down, next_up):
     """Heights of the ramps' turns over the mid level: the charge ramp through (rise, mid) at slope `up` meets the
     discharge ramp through (fall, mid) at slope -`down` at mid + high; that one meets the next charge ramp
-    through (next_rise, mid) at slope `next_up` at mid - low. Returns (high, low)."""
+    through (next_rise, mid) at slope `next_up` at mid - low. Returns (high, low). With a discharge ramp first
+    (fall, rise, next fall and their slopes' sizes) it returns (low, high)."""
     if not rise < fall < next_rise or min(up, down, next_up) <= 0:
-        raise MeasureError("the ramps are not in the order charge, discharge, charge, or a slope is not positive")
+        raise MeasureError("the crossings are not in order, or a slope is not positive")
     high = up * down * (fall - rise) / (up + down)
     low = down * next_up * (next_rise - fall) / (down + next_up)
     return high, low
 
 
 def ramp_cycle(run, v_mid, half, start, stop):
-    """The last whole cycle of the timing node between start and stop: mid-level crossings rising, falling and
-    rising again, the slopes there, the turn heights, the decision delays at both thresholds, the period, and
-    whether the output is high while charging.
+    """The last whole cycle of the timing node between start and stop: its last three mid-level crossings
+    (rising, falling, rising, or falling, rising, falling), the slopes there, the turn heights, the decision
+    delays at both thresholds, the period, and whether the output is high while charging.
 
     run is (time, vc, vhr, vlr, vsr, fout): the steering decision vsr = VS - VR is positive while charging. A
     delay runs from VC crossing the threshold as the comparator sees it to vsr crossing zero."""
     time, vc, vhr, vlr, vsr, fout = run
-    rises = [t for t in level_crossings(time, vc, v_mid, "rise") if start < t < stop]
-    falls = [t for t in level_crossings(time, vc, v_mid, "fall") if start < t < stop]
-    if len(rises) < 2:
-        raise MeasureError(f"{len(rises)} charge ramps between {start:.4g} and {stop:.4g} s, need 2")
-    rise, next_rise = rises[-2], rises[-1]
-    inside = [t for t in falls if rise < t < next_rise]
-    if len(inside) != 1:
-        raise MeasureError(f"{len(inside)} discharge ramps in one cycle")
-    fall = inside[0]
-    up = slope_at(time, vc, rise, v_mid, SLOPE_SPAN * 2 * half)
-    down = -slope_at(time, vc, fall, v_mid, SLOPE_SPAN * 2 * half)
-    next_up = slope_at(time, vc, next_rise, v_mid, SLOPE_SPAN * 2 * half)
-    high, low = turn_heights(rise, fall, next_rise, up, down, next_up)
+    marks = sorted([(t, "rise") for t in level_crossings(time, vc, v_mid, "rise") if start < t < stop]
+                   + [(t, "fall") for t in level_crossings(time, vc, v_mid, "fall") if start < t < stop])
+    if len(marks) < 3:
+        raise MeasureError(f"{len(marks)} ramps through the window's mid between {start:.4g} and {stop:.4g} s, need 3")
+    (first, kind), (second, other), (third, last) = marks[-3:]
+    if not kind == last != other:
+        raise MeasureError(f"the ramps at {first:.6g}, {second:.6g} and {third:.6g} s do not alternate")
+    sign = 1 if kind == "rise" else -1
+    span = SLOPE_SPAN * 2 * half
+    slopes = [s * slope_at(time, vc, t, v_mid, span) for t, s in ((first, sign), (second, -sign), (third, sign))]
+    # each turn from the straight ramps through the crossings on either side of it
+    heights = turn_heights(first, second, third, *slopes)
+    if kind == "rise":
+        rise, fall, up, down = first, second, slopes[0], slopes[1]
+        high, low = heights
+        turn_h = [t for t in vfcmeas.crossings(time, vsr, 0.0, "fall") if first < t < second]
+        turn_l = [t for t in vfcmeas.crossings(time, vsr, 0.0, "rise") if second < t < third]
+    else:
+        fall, rise, down, up = first, second, slopes[0], slopes[1]
+        low, high = heights
+        turn_l = [t for t in vfcmeas.crossings(time, vsr, 0.0, "rise") if first < t < second]
+        turn_h = [t for t in vfcmeas.crossings(time, vsr, 0.0, "fall") if second < t < third]
+    if len(turn_h) != 1 or len(turn_l) != 1:
+        raise MeasureError(f"{len(turn_h)} and {len(turn_l)} decisions at the thresholds in the cycle from {first:.6g} s")
     # the delay: how far past the threshold VC has come at the decision, over the ramp's slope; the time from
     # VC passing the threshold (as the ramp would) to the decision, which an offset can make negative, even
-    # where VC turns before reaching the threshold at a slow ramp
-    turn_h = [t for t in vfcmeas.crossings(time, vsr, 0.0, "fall") if rise < t < fall]
-    turn_l = [t for t in vfcmeas.crossings(time, vsr, 0.0, "rise") if fall < t < next_rise]
-    if len(turn_h) != 1 or len(turn_l) != 1:
-        raise MeasureError(f"{len(turn_h)} and {len(turn_l)} decisions at the thresholds in the cycle from {rise:.6g} s")
-    # the thresholds as they stand just before the decision kicks them (by 5 mV within 10 ns after it)
+    # where VC turns before reaching the threshold at a slow ramp. The thresholds as they stand just before
+    # the decision kicks them (by 5 mV within 10 ns after it).
     delay_h = (sample_at(time, vc, turn_h[0]) - sample_at(time, vhr, turn_h[0] - KICK_LEAD)) / up
     delay_l = (sample_at(time, vlr, turn_l[0] - KICK_LEAD) - sample_at(time, vc, turn_l[0])) / down
-    for delay, span in ((delay_h, fall - rise), (delay_l, next_rise - fall)):
-        if not -0.1 * span < delay < 0.5 * span:
+    for delay, ramp in ((delay_h, half / up), (delay_l, half / down)):
+        if not -0.2 * ramp < delay < ramp:
             raise MeasureError(f"a decision {1e9 * delay:.4g} ns from its threshold crossing")
     mid_charge = rise + 0.5 * half / up
     level = 0.5 * max(fout)
     fout_high = sample_at(time, fout, mid_charge) > level
-    return {"rise": rise, "fall": fall, "next_rise": next_rise, "up": up, "down": down, "next_up": next_up,
-            "high": high, "low": low, "delay_h": delay_h, "delay_l": delay_l, "period": next_rise - rise,
-            "fout_high_charging": fout_high}
+    return {"rise": rise, "fall": fall, "up": up, "down": down, "high": high, "low": low,
+            "delay_h": delay_h, "delay_l": delay_l, "period": third - first, "fout_high_charging": fout_high}
 
 
 def sample_at(time, value, at):
@@ -370,10 +377,10 @@ def cap_terms(folder, v_l, window):
 
 def timing_run_length(window, up, down):
     """(tstep, tstop) of a model_timing run whose ramps rise at `up` and fall at `down` (V/s): it starts 20 mV
-    over V_H, turns at V_L, V_H and V_L, and ends three quarters of the window up the next charge ramp, so that
-    the cycle from the first charge ramp's mid to the next lies inside with the slope fit's samples."""
+    under V_L, turns at V_H, V_L and V_H, and ends three quarters of the window down the next discharge ramp,
+    so that the cycle from the first discharge ramp's mid to the next lies inside with the slope fit's samples."""
     period = window / up + window / down
-    return period / SAMPLES_PER_PERIOD, 1.04 * ((2 * window + 0.02) / down + 1.8 * window / up)
+    return period / SAMPLES_PER_PERIOD, 1.04 * ((2 * window + 0.02) / up + 1.8 * window / down)
 
 
 def timing_terms(folder, level, v_mid, half):
@@ -570,7 +577,7 @@ def extract(folder, header, netlist, condition):
         if os.path.exists(written):
             os.remove(written)
         ngspice(folder, name, header, netlist, os.path.join(blocks, "model_timing.sp"),
-                spice_params(it=i_t[level], vh=v_l + window, tstep=tstep, tstop=tstop))
+                spice_params(it=i_t[level], vl=v_l, tstep=tstep, tstop=tstop))
         if not os.path.exists(written):
             raise MeasureError(f"{name} wrote no waveform")
         os.replace(written, os.path.join(folder, name + ".dat"))

@@ -216,17 +216,21 @@ def triangle(up, down, v_l, v_h, delay_h, delay_l, rest_h, rest_l, cycles=5, ste
 
 
 def test_ramp_cycle_known_answer():
-    run, period = triangle(up=0.07e6, down=0.06e6, v_l=0.45, v_h=0.65, delay_h=30e-9, delay_l=40e-9,
-                           rest_h=1e-3, rest_l=2e-3)
-    cycle = m.ramp_cycle(run, 0.55, 0.1, 0.0, run[0][-1])
-    assert cycle["up"] == pytest.approx(0.07e6, rel=1e-6)
-    assert cycle["down"] == pytest.approx(0.06e6, rel=1e-6)
-    assert cycle["period"] == pytest.approx(period, rel=1e-6)
-    assert cycle["delay_h"] == pytest.approx(30e-9, abs=1e-11)
-    assert cycle["delay_l"] == pytest.approx(40e-9, abs=1e-11)
-    assert cycle["high"] == pytest.approx(0.1 + 1e-3 + 0.07e6 * 30e-9, rel=1e-6)
-    assert cycle["low"] == pytest.approx(0.1 + 2e-3 + 0.06e6 * 40e-9, rel=1e-6)
-    assert cycle["fout_high_charging"]
+    # 4.5 cycles end on a charge ramp past its mid (the last cycle starts with a charge ramp), 4.9 cycles on a
+    # discharge ramp past its mid (a discharge ramp first): the same figures both ways
+    for cycles in (4.5, 4.9):
+        run, period = triangle(up=0.07e6, down=0.06e6, v_l=0.45, v_h=0.65, delay_h=30e-9, delay_l=40e-9,
+                               rest_h=1e-3, rest_l=2e-3, cycles=cycles)
+        cycle = m.ramp_cycle(run, 0.55, 0.1, 0.0, run[0][-1])
+        assert (cycle["rise"] < cycle["fall"]) == (cycles == 4.5)
+        assert cycle["up"] == pytest.approx(0.07e6, rel=1e-6)
+        assert cycle["down"] == pytest.approx(0.06e6, rel=1e-6)
+        assert cycle["period"] == pytest.approx(period, rel=1e-6)
+        assert cycle["delay_h"] == pytest.approx(30e-9, abs=1e-11)
+        assert cycle["delay_l"] == pytest.approx(40e-9, abs=1e-11)
+        assert cycle["high"] == pytest.approx(0.1 + 1e-3 + 0.07e6 * 30e-9, rel=1e-6)
+        assert cycle["low"] == pytest.approx(0.1 + 2e-3 + 0.06e6 * 40e-9, rel=1e-6)
+        assert cycle["fout_high_charging"]
 
 
 def test_ramp_cycle_decision_before_the_threshold():
@@ -246,7 +250,7 @@ def test_ramp_cycle_output_polarity():
     assert not m.ramp_cycle(inverted, 0.55, 0.1, 0.0, run[0][-1])["fout_high_charging"]
 
 
-def test_ramp_cycle_needs_two_charge_ramps():
+def test_ramp_cycle_needs_three_ramps():
     run, period = triangle(0.07e6, 0.06e6, 0.45, 0.65, 30e-9, 40e-9, 0, 0, cycles=1.5)
     assert m.ramp_cycle(run, 0.55, 0.1, 0.0, run[0][-1])["period"] == pytest.approx(period, rel=1e-6)
     run, _ = triangle(0.07e6, 0.06e6, 0.45, 0.65, 30e-9, 40e-9, 0, 0, cycles=0.9)
@@ -443,13 +447,13 @@ def test_mean_between_known_answer():
 
 
 def test_timing_run_length():
-    # 0.2 V at 70 and 66 kV/s: a period of 5.88 us; the run ends after 1.1 periods and 0.8 of a charge ramp
+    # 0.2 V at 70 and 66 kV/s: a period of 5.88 us; the run holds two charge ramps and 0.9 of two discharge ramps
     tstep, tstop = m.timing_run_length(0.2, 70e3, 66e3)
     period = 0.2 / 70e3 + 0.2 / 66e3
     assert tstep == pytest.approx(period / m.SAMPLES_PER_PERIOD)
-    assert tstop == pytest.approx(1.04 * (0.42 / 66e3 + 0.36 / 70e3))
-    # the slopes are not swapped: two discharge ramps and most of a charge ramp
-    assert m.timing_run_length(0.2, 66e3, 70e3)[1] == pytest.approx(1.04 * (0.42 / 70e3 + 0.36 / 66e3))
+    assert tstop == pytest.approx(1.04 * (0.42 / 70e3 + 0.36 / 66e3))
+    # the slopes are not swapped
+    assert m.timing_run_length(0.2, 66e3, 70e3)[1] == pytest.approx(1.04 * (0.42 / 66e3 + 0.36 / 70e3))
 
 
 # ---- files -----------------------------------------------------------------------------------------------

@@ -22,14 +22,17 @@
 
 vdd vdd 0 {vdd}
 
-* the index: whole values are the points scripts/model.py reads (DC_UP, DC_DN), halves lie between
+* the index: whole values are the points scripts/model.py reads (DC_UP, DC_DN), halves lie between; the
+* input is scaled by v(sc), a source that an operating point's source stepping scales as it does the
+* supply (a behavioural source alone is not scaled, and at ss the first discharging point then found none)
 vidx idx 0 0
 vvl vl 0 0.45
 vw w 0 0.2
 vsel sel 0 0
-bvin vin_s 0 v = v(sel) < 0.5 ?
+vsc sc 0 1
+bvin vin_s 0 v = v(sc) * (v(sel) < 0.5 ?
 + pwl(v(idx), 0,0.025, 1,0.025, 8,0.2, 11,0.2, 19,0.4) :
-+ pwl(v(idx), 0,0.4, 1,0.4, 9,0.2, 12,0.2, 19,0.025)
++ pwl(v(idx), 0,0.4, 1,0.4, 9,0.2, 12,0.2, 19,0.025))
 bhs hs 0 v = v(vl) + v(w) * (v(sel) < 0.5 ?
 + pwl(v(idx), 0,-0.3, 1,0.5, 8,0.5, 9,0.1, 10,0.9, 11,0.5, 19,0.5) :
 + pwl(v(idx), 0,0.9, 1,0.5, 9,0.5, 10,0.9, 11,0.1, 12,0.5, 19,0.5))

@@ -1,16 +1,16 @@
 * model_timing: the timing core free-running at code 32 on a bench current at the mirror input
 * it is I_T as model_dc measured it at one input ((vin - verr) / r_t), so the real mirror charges VC at
 * I_CH and sinks 2 I_T at IDIS, and its output and sinks load VC and IDIS as in the converter. VC starts
-* 20 mV over V_H (one state) and turns at V_L, V_H and V_L: the cycle from the first charge ramp's mid
-* has each turn after the other one, as in the converter. scripts/model.py sets it, vh (V_H at code 32),
-* tstep and tstop for each of its input levels.
+* 20 mV under V_L (one state) and turns at V_H, V_L and V_H: the cycle from the first discharge ramp's mid
+* has each turn after the other one, as in the converter. (Over V_H, in the other state, the operating
+* point did not converge at ss.) scripts/model.py sets it, vl (V_L), tstep and tstop for each input level.
 * Writes model_timing.dat: VC, the thresholds at the comparator's inputs, VS - VR and the output.
 
 .include model_core.inc
 
 vdd vdd 0 {vdd}
 iit id 0 {it}
-.ic v(vc)={vh + 0.02}
+.ic v(vc)={vl - 0.02}
 
 .tran {tstep} {tstop}
 
