@@ -5,9 +5,6 @@ transistors, and its sweeps.
         the signoff command bench `model`: the block benches at the run's corner give the parameter file
         (SIGNOFF_DIR/model_params.txt); the model in Icarus and the whole converter in ngspice at 200 mV,
         code 32; prints f_err_pct (model against transistors) and the model's own figures
-    python3 scripts/model.py params FILE [--vdd V] [--temp T]
-        the parameter file at the run's process and another supply or temperature (the trim condition:
-        --vdd 1.2 --temp 27), inside a signoff command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR)
     python3 scripts/model.py against RUN
         RUN is a sign-off run folder (build/signoff/pievfc) holding the model and nl benches: the model,
         with each corner's parameter file, at every input of that corner's nl staircase, against the
@@ -216,15 +213,6 @@ def fit_edge(slope_a, rest_a, slope_b, rest_b):
         raise MeasureError("the edge needs two different positive slopes")
     t_st = (rest_a - rest_b) / (slope_a - slope_b)
     return rest_a - slope_a * t_st, t_st
-
-
-def on_grid(xs, ys, x):
-    """Linear interpolation with the end segments extended (as the model does)."""
-    index = 0
-    while index < len(xs) - 2 and x > xs[index + 1]:
-        index += 1
-    x0, x1, y0, y1 = xs[index], xs[index + 1], ys[index], ys[index + 1]
-    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
 
 
 # ---------------------------------------------------------------------------------------------------------
@@ -663,25 +651,6 @@ def bench():
     print(f"f_err_pct = {error_pct(f_model, f_spice):.4g}")
 
 
-def params_command(argv):
-    parser = argparse.ArgumentParser(prog="model.py params")
-    parser.add_argument("out")
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--temp", type=float)
-    options = parser.parse_args(argv)
-    header, netlist, folder = spice_env()
-    name = "params" + (f"_{options.vdd:g}v" if options.vdd is not None else "") + \
-        (f"_{options.temp:g}c" if options.temp is not None else "")
-    work = os.path.join(folder, name.replace("-", "m"))
-    os.makedirs(work, exist_ok=True)
-    condition = (options.vdd if options.vdd is not None else float(os.environ["SIGNOFF_VDD"]),
-                 options.temp if options.temp is not None else float(os.environ["SIGNOFF_TEMP"]))
-    path, figures, _ = extract(work, header_at(header, work, options.vdd, options.temp), netlist, condition)
-    shutil.copyfile(path, options.out)
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
-
-
 def view_of(run):
     """Which netlist the run simulated, from the netlist files signoff wrote: schematic or extracted."""
     folder = os.path.join(run, "netlists")
@@ -817,14 +786,12 @@ def against(argv):
 
 
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("bench", "params", "sweep", "against"):
+    if len(argv) < 2 or argv[1] not in ("bench", "sweep", "against"):
         raise SystemExit(__doc__)
     if argv[1] == "bench":
         if len(argv) != 2:
             raise SystemExit("usage: model.py bench")
         bench()
-    elif argv[1] == "params":
-        params_command(argv[2:])
     elif argv[1] == "against":
         against(argv[2:])
     else:

@@ -355,3 +355,32 @@ and a larger C_T. R_TH at 3 units in place of 4 would gain 65 mV at code 63. MPO
 would still be 0.024 V, so that alone would not be enough. It would also make the offsets and
 kickback larger against the window. Not tried. The crossings' row stays in signoff/pending with
 these figures.
+
+## The model's block benches, once the converter no longer runs free among them
+
+The timing terms now come from benches/blocks/model_timing.sp (mirror, steering pair, comparator and the
+reference loop on a bench current at the mirror input) and the capacitance from model_cap.sp. Three
+failures while they were made (signoff sim signoff/pievfc.toml model, extracted core):
+
+1. The timing deck first started VC 20 mV over V_H, in the discharging state. At ss its operating point
+   failed gmin and source stepping at all three inputs; ngspice's transient operating point then left VC
+   at 0.30 V in the charging state, and at 25 mV the run ended after one charge ramp ("1 charge ramps").
+   The same deck held 20 mV under V_L, in the charging state, converges by gmin stepping at ss. Fix: VC
+   starts under V_L, the core turns at V_H, V_L and V_H, and ramp_cycle takes the last whole cycle of
+   either kind (here the one that starts with a discharge ramp), so both turns still follow the other one.
+2. model_dc became one sweep of an index per state, with the input and the hold from behavioural sources
+   (a two-dimensional sweep that set the hold back for each input took 42 s at tt, the index sweep 9 s).
+   ngspice's source stepping does not scale a behavioural source, so at ss the first discharging point
+   (400 mV, 90% of the window, V_H pulled) found no operating point, and the transient operating point ran
+   for 7 minutes before it was stopped. Fix: the input is scaled by an independent unit source; the hold
+   already followed the independent V_L and window sources. The currents at tt agree with the former deck's
+   within 8e-6 of their value.
+3. The capacitance bench's discharging passes at first started 0.7 us after the turn over V_H. Their local
+   C fell from 4.364 pF at 10% of the window to 4.353 pF at 90% (tt): the steered sinks were still
+   recovering from the turn. Fix: a wait of 5 us at the top before those passes; C_DN is then flat within
+   0.04% over the window (4.3644 to 4.3659 pF) and its mean 4.3653 pF.
+
+The recovery itself stays in the converter, and the model has no term for it: the free ramp's own C
+(model_dc's current over the timing bench's slope at the window's mid) is 0.11 to 0.16% above the bench's
+static C while charging and 0.26 to 0.55% below it while discharging, over tt, ss and ff at 200 mV. That is
+most of the model's error at 200 mV (-0.08 / -0.06 / -0.14% at tt / ss / ff, the model slow).
