@@ -51,7 +51,7 @@ module pievfc_trim (
   // trimmed_f200 allows +-1.5% at 200 mV: 1.5% of 3072 is 46.08 counts
   localparam logic [12:0] TOLERANCE = 13'd46;
   // 13 bits saturate at 8191 (FOUT at 62.5 kHz). A part that only just trims at code 0 (166.7 kHz)
-  // runs at 166.7 kHz * 75/138 = 90.6 kHz at code 63, count 5650, so every count of a trimmable part
+  // runs at 166.7 kHz * 70/133 = 87.7 kHz at code 63, count 5837, so every count of a trimmable part
   // is exact; a 12-bit counter would wrap at 4096 (125 kHz) and read a slow part as fast (DR-6).
   localparam logic [12:0] COUNT_MAX = 13'h1fff;
   // Timeout: 2^14 = 16384 cycles (512 us) from the code change. A FOUT whose 16 periods fit in

@@ -129,10 +129,11 @@ def box_drift_ppm(temps, freqs, reference):
 
 
 def trim_gain(code):
-    """Relative window of the DAC, k(code) = (75 + code) / 107: 75 fixed unit fingers and 32 binary-weighted."""
+    """Relative window of the DAC, k(code) = (70 + code) / 102: 70 fixed unit fingers and 63 binary-weighted,
+    of which code 32 turns on 32."""
     if not 0 <= code <= 63 or code != int(code):
         raise ValueError(code)
-    return (75 + code) / 107
+    return (70 + code) / 102
 
 
 def trim_reach(gain, nominal, mismatch_pct=0.0):

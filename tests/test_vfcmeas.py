@@ -87,22 +87,23 @@ def test_box_drift_rejects_no_span():
 
 def test_trim_gain_is_the_dac_ratio():
     assert m.trim_gain(32) == pytest.approx(1.0)
-    assert m.trim_gain(0) == pytest.approx(75 / 107)
-    # the straight line 0.7 + 0.6 code/64 gives 1.2844 here
-    assert m.trim_gain(63) == pytest.approx(138 / 107, abs=1e-6)
-    assert m.trim_gain(1) - m.trim_gain(0) == pytest.approx(1 / 107)
+    assert m.trim_gain(0) == pytest.approx(70 / 102)
+    # the straight line 0.7 + 0.6 code/64 gives 1.2906 here
+    assert m.trim_gain(63) == pytest.approx(133 / 102, abs=1e-6)
+    assert m.trim_gain(1) - m.trim_gain(0) == pytest.approx(1 / 102)
     for wrong in (64, -1, 2.5):
         with pytest.raises(ValueError):
             m.trim_gain(wrong)
 
 
 def test_predict_code_both_directions():
-    # f goes as 1/k: 162 kHz at code 32 wants k = 0.9718, 104/107 is code 29
+    # f goes as 1/k: 162 kHz at code 32 wants k = 0.9718, 99.1/102 is code 29
     assert m.predict_code(162.0, 32, 166.7) == 29
-    assert m.predict_code(150.0, 32, 166.7) == 21
-    assert m.predict_code(190.0, 32, 166.7) == 47
+    # 150 kHz: k = 0.8998, 91.8/102, code 22; 190 kHz: k = 1.1398, 116.3/102, code 46
+    assert m.predict_code(150.0, 32, 166.7) == 22
+    assert m.predict_code(190.0, 32, 166.7) == 46
     assert m.predict_code(166.7, 10, 166.7) == 10
-    # from code 0, k(0) = 75/107: 120 kHz wants 75 * 120/166.7 - 75 = -21, so the end code 0
+    # from code 0, k(0) = 70/102: 120 kHz wants 70 * 120/166.7 - 70 = -20, so the end code 0
     assert m.predict_code(120.0, 0, 166.7) == 0
     assert m.predict_code(250.0, 32, 166.7) == 63
     with pytest.raises(m.MeasureError):
@@ -110,17 +111,17 @@ def test_predict_code_both_directions():
 
 
 def test_trim_reach_known_answer():
-    # from the nominal: code 63 lowers the gain to 107/138 of it, code 0 raises it to 107/75
-    assert m.trim_reach(833.3, 833.3) == pytest.approx(100 * (1 - 107 / 138))
-    assert m.trim_reach(833.3, 833.3, 12) == pytest.approx(100 * (1 - 1.12 * 107 / 138))
+    # from the nominal: code 63 lowers the gain to 102/133 of it, code 0 raises it to 102/70
+    assert m.trim_reach(833.3, 833.3) == pytest.approx(100 * (1 - 102 / 133))
+    assert m.trim_reach(833.3, 833.3, 12) == pytest.approx(100 * (1 - 1.12 * 102 / 133))
 
 
 def test_trim_reach_takes_the_nearer_end_both_ways():
     low = m.trim_reach(700.0, 833.3)
     high = m.trim_reach(1000.0, 833.3)
     # a low part is short of code 0's reach, a high part of code 63's
-    assert low == pytest.approx(100 * (700 * 107 / 75 / 833.3 - 1))
-    assert high == pytest.approx(100 * (1 - 1000 * 107 / 138 / 833.3))
+    assert low == pytest.approx(100 * (700 * 102 / 70 / 833.3 - 1))
+    assert high == pytest.approx(100 * (1 - 1000 * 102 / 133 / 833.3))
     assert low != pytest.approx(high)
     assert m.trim_reach(500.0, 833.3) < 0
     assert m.trim_reach(1200.0, 833.3) < 0
@@ -231,7 +232,7 @@ def test_gain_command_known_answer(tmp_path):
     figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
     assert float(figures["gain_khz_v"]) == pytest.approx(833.3, rel=2e-3)
     assert float(figures["f_100mv_khz"]) == pytest.approx(88.33, rel=2e-3)
-    assert float(figures["trim_margin_pct"]) == pytest.approx(100 * (1 - 833.3 / 833.333 * 107 / 138), abs=0.3)
+    assert float(figures["trim_margin_pct"]) == pytest.approx(100 * (1 - 833.3 / 833.333 * 102 / 133), abs=0.3)
 
 
 def test_gain_command_fails_on_three_levels(tmp_path):
@@ -388,7 +389,7 @@ def figures_of(done):
     return {key: float(value) for key, value in (line.split(" = ") for line in done.stdout.strip().split("\n"))}
 
 
-P32, P0, P63 = 6e-6, 6e-6 * 75 / 107, 6e-6 * 138 / 107
+P32, P0, P63 = 6e-6, 6e-6 * 70 / 102, 6e-6 * 133 / 102
 
 
 def three_steps(to0=(), to32=(), to63=(), phases=(0.5, 0.5, 0.5)):
@@ -481,7 +482,7 @@ def test_code_step_sees_a_lost_cycle_and_a_code_that_did_not_take(tmp_path):
     pieces = three_steps()
     pieces[1] = (0, [P32] * 7, 0.5)
     figures = figures_of(run_code_step(tmp_path, code_run(pieces)))
-    assert figures["code_step_dac_err_pct"] == pytest.approx(100 * (107 / 75 - 1), abs=1e-2)
+    assert figures["code_step_dac_err_pct"] == pytest.approx(100 * (102 / 70 - 1), abs=1e-2)
     assert figures["f_code0_khz"] == pytest.approx(1e-3 / P32, rel=1e-5)
 
 
