@@ -12,7 +12,7 @@ bias between the stages with the same limited-swing signal (VS around VR) that s
 capacitor swings exactly between V_L and V_H. The window is a reference current (VREF/R19) in R_TH,
 scaled by the trim DAC, so
 
-    f = VIN R19 / (2 R_T C_T VREF R_TH k(code)),   k(code) = (75 + code)/107
+    f = VIN R19 / (2 R_T C_T VREF R_TH k(code)),   k(code) = (70 + code)/102
 
 less a term 4 t_d f from the comparator's decision delay t_d (29.5 ns at tt, 21.0 to 35.6 ns over
 the corners, extracted core, run of c0db10d).
@@ -106,8 +106,12 @@ doc/design_review.rst; design failures with their causes and fixes are in doc/fa
 Leaf cells are xschem schematics in xschem/ holding kit devices only. spice/pievfc.spice is the
 hand-written level above them; its pievfc_core holds everything but the output buffer and has the
 timing node VC as a port, so block benches can hold it. Nets between blocks carry 2 fF of estimated
-wire load and inner nets 1 fF, with the kit's cparasitic element, except inside wincomp, whose
-layout supplies the real loads.
+wire load and inner nets 1 fF, with the kit's cparasitic element. wincomp's schematic holds the
+drawn cell's devices instance by instance (fingers and dummies as layout/wincomp.py draws them), and
+its estimated loads carry xschem's lvs_ignore attribute: `make netlist` writes it twice, with the
+loads for simulation (build/xschem/wincomp.spice) and without them for LVS
+(build/xschem/lvs/wincomp.spice). Where a configuration gives wincomp's layout key, the extraction
+replaces the cell and its estimated loads.
 
 | cell | ports | contents |
 |---|---|---|
@@ -116,7 +120,7 @@ layout supplies the real loads.
 | mirror | VDD VSS IIN ICH IDIS VBP VBN | low-voltage cascoded PMOS mirror 48u/12u with 32u/4u cascodes (IIN, ICH, and an I_T copy), NMOS reference replicating the steering device, two 8u/8u unit sinks of I_T each at IDIS |
 | steer | VDD VSS VC VS VR IDIS | NMOS steering pair (MS 4u/1u, MR 3.4u/1u for headroom under V_L) and the 4.29 pF cap_cmim timing capacitor |
 | wincomp | VDD VSS VC VHR VLR VS VR FO IBC IBO | NMOS stage at V_H (gate on VHR), PMOS stage at V_L (gate on VLR), NMOS bias switch, decision node with a weak keeper and inverters, VS switched between taps of a static rppd ladder around VR, rail-to-rail FO (high while charging) |
-| thgen | VDD VSS G FB VHR VLR TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IBV IBR IBC IBO VBP | follower onto R19 (800 kOhm), PMOS mirror, 6-bit current-steering DAC (107 unit fingers, 75 fixed; off fingers go to VLR), R_TH (4 units) over R_OFF (7 units, carrying all 138 fingers, so V_L = 0.45 V at every code), four 250 nA bias sinks, VBP, level-sensing start-up |
+| thgen | VDD VSS G FB VHR VLR TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IBV IBR IBC IBO VBP | follower onto R19 (800 kOhm), PMOS mirror, 6-bit current-steering DAC (102-finger mirror input, 70 fixed fingers and 63 switched; off fingers go to VLR), R_TH (4 units) over R_OFF (7 units, carrying all 133 fingers, so V_L = 0.46 V at every code), four 250 nA bias sinks, VBP, level-sensing start-up |
 | pievfc | VDD VSS VIN VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FOUT | the macro (spice/pievfc.spice) |
 | pievfc_trim | CLK RST_N TRIM_START FOUT CODE_IN[5:0] CODE_RD TRIM[5:0] TRIM_DONE CODE_SO | the trim controller (rtl/pievfc_trim.sv, synthesisable SystemVerilog, one clock): successive approximation on 16-period counts, timeout, fail bit, serial read-out |
 
@@ -124,10 +128,11 @@ Ports differ from the plan in three places. TRIM[5:0] is written as six ports TR
 TRIM0. The mirror's VBN pin is driven by VR, because its sink reference is a replica of the
 steering device at the steering pair's gate voltage, so thgen has no VBN output. wincomp has no IBF
 pin and no threshold followers: the window is taken straight from the R_TH string, whose bottom is
-held at a fixed 0.45 V by the DAC's complementary current.
+held at a fixed 0.46 V by the DAC's complementary current.
 
 The schematics were first typed out from device lists by short scratch scripts, which are not
-kept; they are edited as xschem sources.
+kept; they are edited as xschem sources. wincomp's instance-by-instance rework was also made by a
+scratch editing script, not kept.
 
 ## Use
 
@@ -136,6 +141,7 @@ On a fresh machine:
     make sim       # whole converter at CORNER=tt, VIN=0.2: frequency, duty and supply power
     make test      # own measurement tests (make unit), then the sign-off runs (make signoff)
 
+`make sim` netlists the cells and draws the window comparator, whose extracted netlist it simulates.
 `make sim CORNER=ss VIN=0.3` picks another corner and input. `make sweep CORNER=ff` runs the
 real-number model (model/pievfc_model.sv, with parameters from block benches at that corner) over 25
 to 400 mV and -20 to 85 C. It prints the nonlinearity and drift it finds and writes
@@ -149,12 +155,22 @@ scripts/layout_rules.py measures LU.b and the wide-metal spacing on a GDS. flow/
 controller through the stock OpenROAD flow (ihp-sg13g2), and benches/rtl/ holds its self-checking
 Icarus benches.
 
-The project needs the machine's `signoff` command. It runs every bench of a configuration at its
-corners and judges each figure against the locked limits. signoff/pievfc.toml is the converter
+The model's parameters come from four block benches, each simulated by the bench that reports
+them: model_dc (the timing currents against VIN and VC with the node held), model_dac (the window
+at codes 0, each bit and 63), model_cap (the charge of the timing node against its voltage in each
+comparator state) and model_timing (the timing core, with the V-to-I replaced by a bench current
+at the mirror input, at the slopes of 25, 200 and 400 mV: the decision delays and the excursion).
+No whole converter runs among them, so the model's frequency at 200 mV is a prediction, which the
+row model_agreement compares with the whole converter. No bench stores or shares a result.
+
+The project needs the machine's `signoff` command. It runs every bench that a row of a
+configuration names, at its corners, and judges each figure against the locked limits. signoff/pievfc.toml is the converter
 (whole-converter rows on the extracted core, the model, the trim logic and its flow, the layout
 rules). signoff/wincomp.toml is the drawn core (DRC, LVS, and its delay row on the extracted netlist).
 signoff/crossings.toml holds the block rows at the crossings of the supply, temperature and process
-ranges. signoff/schematic.toml holds the nonlinearity on the schematic core. **Only a run whose last
+ranges, on the extracted core, and the nonlinearity of a fast and a slow part at their trimmed
+codes at their hardest crossings. signoff/schematic.toml holds the nonlinearity on the schematic
+core. **Only a run whose last
 line is SIGNOFF PASS is signed off.** A run that ends SIGNOFF OPEN failed only on items listed in
 signoff/pending, which `make signoff` prints before the runs: figures not yet met, each with its
 best figure and its recorded attempts.
