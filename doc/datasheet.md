@@ -8,7 +8,7 @@ pievfc turns an input voltage of 25 to 400 mV into a rail-to-rail square wave wh
 833.3 kHz/V times the input (20.8 to 333 kHz), for a digital block that counts it. It runs from a
 single 1.08 to 1.32 V supply over -20 to 85 C on the kit's sg13_lv devices, takes its scale from an
 external reference voltage VREF (0.4 V), and is trimmed in production by a 6-bit code that scales
-its threshold window from 75/107 to 138/107 of the nominal.
+its threshold window from 70/102 to 133/102 of the nominal (-31.4% to +30.4%).
 
 The converter is a current-controlled multivibrator on the window-comparator technique of 'High
 Precision Voltage-to-Frequency Converter' (Cai and Filanovsky). An OTA and an NMOS source follower
@@ -18,7 +18,7 @@ input stages switches its bias between the stages with the same limited-swing si
 that steers 2 I_T, so the capacitor swings between V_L and V_H. The window V_H - V_L is a reference
 current VREF/R19 in R_TH, scaled by the trim DAC, so that
 
-    f = VIN R19 / (2 R_T C_T VREF R_TH k(code)) - (4 t_d f^2 term),   k(code) = (75 + code)/107
+    f = VIN R19 / (2 R_T C_T VREF R_TH k(code)) - (4 t_d f^2 term),   k(code) = (70 + code)/102
 
 where t_d is the comparator's decision delay (29.5 ns at tt on the extracted core, section 6.4),
 which bends the transfer downwards at full scale. The frequency's temperature drift follows R_T C_T against R_TH/R19, a ratio of matched
@@ -54,7 +54,7 @@ simulated from its xschem schematic.
 | VSS | supply | ground |
 | VIN | input | 25 to 400 mV; a PMOS OTA gate, no dc input current; characterised through 10 kOhm and 1 pF |
 | VREF | input | 0.4 V reference from the system; a PMOS OTA gate; characterised through 10 kOhm and 1 pF; scales the window, so the frequency is inversely proportional to it |
-| TRIM5 .. TRIM0 | input | trim code, CMOS levels, TRIM5 the MSB; from pievfc_trim's TRIM[5:0] |
+| TRIM5 .. TRIM0 | input | trim code, CMOS levels, TRIM5 the MSB; from pievfc_trim's TRIM[5:0]; characterised driven by a kit inverter (sg13g2_inv_1) on the digital supply through an estimated route of 15 fF, 130 Ohm, 15 fF |
 | FOUT | output | rail-to-rail square wave, high while the timing capacitor charges; drives a flip-flop clock pin and 10 fF (sg13g2_buf_2 output) |
 
 ### pievfc_trim (trim controller, rtl/pievfc_trim.sv)

@@ -430,3 +430,13 @@ The recovery itself stays in the converter, and the model has no term for it: th
 (model_dc's current over the timing bench's slope at the window's mid) is 0.11 to 0.16% above the bench's
 static C while charging and 0.26 to 0.55% below it while discharging, over tt, ss and ff at 200 mV. That is
 most of the model's error at 200 mV (-0.08 / -0.06 / -0.14% at tt / ss / ff, the model slow).
+
+## The code-step bench's step times after the DAC change
+
+The clean-clone run of 112405a stopped on code_step at tt: "4 whole periods after the step 0 to 32
+at 54.5 us, need 5". The step times were placed for the DAC at (75 + code)/107. With (70 + code)/102
+the period at code 0 is 4.28 us (was 4.35), so a rising edge fell 1 ns before the 0-to-32 step, the
+step landed at the start of a period, and the code-32 stretch held only four whole periods before the
+next step. Fix: the steps moved to 54.07 us (0.9 of a code-0 period) and 90.71 us (0.87 of a
+code-32 period), from the edges of that run. signoff sim code_step at tt: settle 2 periods, gap
+0.8538, worst first-period error +1.465% (extracted wincomp, other blocks schematic).
