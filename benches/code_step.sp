@@ -1,7 +1,7 @@
 * code_step: trim code stepped while converting at 200 mV: 32 to 0, back to 32, then to 63
 * periods at tt: 6.14 us at code 32, 4.28 us at 0, 7.93 us at 63; first rising edges 17.4 and 23.6 us.
 * 32 to 0 at 0.42 of a period, near the end of the charge: V_H falls below the timing node, so the
-* comparator must decide at once. 0 to 32 and 32 to 63 at 0.9, late in the discharge: the DAC's
+* comparator must decide at once. 0 to 32 and 32 to 63 at 0.9 and 0.87, late in the discharge: the DAC's
 * switching kick on VLR has the least time to settle before the next charge starts.
 * Each code holds at least five whole periods after its step (scripts/vfcmeas.py code_step).
 
