@@ -2,16 +2,18 @@ Design review
 =============
 
 Each serious finding of the plan's review (DR-1 to DR-8), of the second reading of the plan
-(R2-1 to R2-5) and of the review of the first landed design (R3-1 to R3-10) is listed with its
-failing case, severity, fix or reason for none, and the test or run that covers it with its
-result now. Each figure names its netlist. Sign-off runs of signoff/pievfc.toml simulate the
-extracted window comparator with the other blocks from their schematics. signoff/crossings.toml and
-signoff/schematic.toml simulate every block from its schematic. Runs named signoff sim were run
-once outside CI, and rows of the sign-off runs are run by CI. "The run of 012193b" is the
-clean-clone `.ci/run` of that commit. Its circuit is the one described here, and later commits
-changed only benches' convergence options, scripts and documents. The clean-clone run of c0db10d
-(2026-12-25) gave the same figures, row for row, in every configuration. The crossings are the
-corners of signoff/crossings.toml (X-1 to X-3).
+(R2-1 to R2-5), of the review of the first landed design (R3-1 to R3-10) and of the review of the
+sign-off's evidence (R4-1 to R4-10) is listed with its failing case, severity, fix or reason for
+none, and the test or run that covers it with its result now. Each figure names its netlist.
+Sign-off runs of signoff/pievfc.toml and signoff/crossings.toml simulate the extracted window
+comparator with the other blocks from their schematics. signoff/schematic.toml simulates every
+block from its schematic, the window comparator with its drawn fingers and dummies and estimated
+wire loads. Runs named signoff sim were run once outside CI, and rows of the sign-off runs are run
+by CI. "The run of 012193b" is the clean-clone `.ci/run` of that commit, and earlier figures in a
+row name the circuit of their time. "The run of 3db2084" is the clean-clone `.ci/run` of that
+commit (2026-12-25), on the circuit described here: the trim DAC at (70 + code)/102, the trim pins
+driven by kit inverters, the wincomp schematic as drawn. The crossings are the corners of
+signoff/crossings.toml (X-1 to X-3).
 
 .. list-table::
    :header-rows: 1
@@ -57,9 +59,8 @@ corners of signoff/crossings.toml (X-1 to X-3).
      - serious
      - Terms measured as used, at each corner.
      - row model_agreement (bench model: block benches at the run's corner, model in Icarus, whole
-       converter at 200 mV, code 32); fault model_no_delay must fail it. The model takes its timing
-       terms from the converter running at 50, 200 and 400 mV, so see S-2 for a check at other
-       inputs.
+       converter at 200 mV, code 32); fault model_no_delay must fail it. Since R4-2 no term comes
+       from a whole converter, so the agreement at 200 mV is a prediction.
    * - DR-6
      - Trim measurement unbounded.
      - serious
@@ -118,8 +119,8 @@ corners of signoff/crossings.toml (X-1 to X-3).
      - ff, 85 C: V_L - IDIS was 0.114 V at 400 mV and 7 mV at 25 mV (IDIS rises 0.1 V as I_T falls
        16:1); MR fed about 20 nA into VC while charging. ff with slow passives, 1.32 V: 0.099 V.
      - serious
-     - The DAC's off fingers go to V_L, so R_OFF always carries 138/107 I_REF and V_L is 0.45 V at
-       every corner and code; followers removed; VR lowered so IDIS is 0.19 V at 400 mV; sinks 8u/8u.
+     - The DAC's off fingers go to V_L, so R_OFF always carries all the DAC's fingers (138/107
+       I_REF then, 133/102 since R4-3) and V_L is 0.45 V (0.46 V since R4-3) at every corner and code; followers removed; VR lowered so IDIS is 0.19 V at 400 mV; sinks 8u/8u.
        Reverse conduction of MR while charging scales as exp(-(V_L - IDIS)/nVt), so the same row
        bounds it.
      - row discharge_headroom at 25 and 400 mV: worst 0.166 V (ff, 25 mV); tt 0.195, ss 0.215
@@ -170,7 +171,8 @@ corners of signoff/crossings.toml (X-1 to X-3).
    * - R3-7
      - No row saw the gain or the zero; trim.py used the wrong k(code).
      - serious
-     - Rows gain_centre and edges_at_zero; trim.py uses (75 + code)/107. edges_at_zero is not met
+     - Rows gain_centre and edges_at_zero (replaced by current_at_zero, R4-6); trim.py used the
+       DAC's own k(code), (75 + code)/107 then, (70 + code)/102 since R4-3. edges_at_zero was not met
        at ff: there, at 85 C, the lv follower and the sinks conduct at V_GS = 0, so the V-to-I can
        not turn off at VIN = 0. Three attempts (a smaller mirror gate, a constant sink on VC, a
        leakage-tracking bleed) either stopped it only by the step's phase or cost 10 to 15% of the
@@ -186,11 +188,8 @@ corners of signoff/crossings.toml (X-1 to X-3).
      - CI cost 10,100 core-seconds.
      - serious
      - Shorter settling windows, one measured period per plateau; core-seconds printed by .ci/run.
-       The trim, drift and model benches take a deck already simulated with the same text and
-       includes from a store (scripts/simcache.py, tests/test_simcache.py), so each deck runs once.
-     - clean-clone .ci/run of c0db10d: 1309 s, 7,645 core-seconds (10,639 in the run of 0fbf9de
-       before the store, with the same figures), against 9,000 for the whole run; four runs of
-       c0db10d to 98e6f7e gave 7,486 to 8,422 core-seconds (README).
+       A store of finished runs shared between benches was tried and removed (R4-1).
+     - see R4-1.
    * - R3-10
      - Drift from three temperatures missed a minimum near 50 C.
      - serious
@@ -241,15 +240,17 @@ corners of signoff/crossings.toml (X-1 to X-3).
        sinks' leakage and, at 1.08 V, the charge cascode at the top of the window, whose bias does
        not follow I_T (three attempts each, doc/failures.md). vtoi_headroom_high was short where a
        fast R_T meets slow transistors, and is met since X-3.
-     - ``signoff run signoff/crossings.toml`` (CI, schematic; runs of 012193b and c0db10d): discharge_headroom
-       worst 0.167 V (ff_slow_rc, 25 mV); saturation_margin -0.041 V (ff_low_hot, 25 mV, MPOC at
-       V_H), -0.024 V (ff_slow_rc, MND) and 0.047 / 0.048 V (ss_fast_rc, MPOC at 25 mV and the sinks at
-       400 mV), missed; three attempts on the charge cascode (VBP raised, mirror doubled, both) each
-       broke MPO or MP3 at 400 mV, figures in doc/failures.md (signoff sim, scratch clone);
-       vtoi_gate_low 0.158 V (ff_slow_rc); vtoi_headroom_high 0.162 V (ss_fast_rc); vtoi_loop_gain
-       26.1 / 51.7 / 23.7 dB (ff_low_hot / ss_fast_rc / ff_slow_rc), missed at both ff crossings;
-       V-to-I phase margin at least 74.6 deg, reference loop at least 71.4 deg; mirror loop peaking
-       0 dB; decision delay 20.8 to 26.3 ns (schematic wincomp).
+     - ``signoff run signoff/crossings.toml`` (CI, extracted wincomp since R4-4; run of 3db2084):
+       discharge_headroom worst 0.155 V (ff_slow_rc, 25 mV); saturation_margin -0.049 V (ff_low_hot,
+       25 mV, MPOC at V_H, code 63), 0.034 V there at 400 mV, -0.024 V (ff_slow_rc, MND) and 0.039 /
+       0.053 V (ss_fast_rc, 25 / 400 mV), missed; the DAC of R4-3 raised V_H at code 63 by about 7 mV
+       and took that from MPOC (-0.041 V at ff_low_hot before). Three attempts on the charge cascode
+       (VBP raised, mirror doubled, both) each broke MPO or MP3 at 400 mV, figures in
+       doc/failures.md (signoff sim, scratch clone). vtoi_gate_low 0.158 V (ff_slow_rc);
+       vtoi_headroom_high 0.162 V (ss_fast_rc); vtoi_loop_gain 26.1 / 51.7 / 23.7 dB (ff_low_hot /
+       ss_fast_rc / ff_slow_rc), missed at both ff crossings; V-to-I phase margin at least 74.6 deg,
+       reference loop at least 71.4 deg; mirror loop peaking 0 dB; decision delay 20.7 to 29.0 ns;
+       nonlinearity at the trimmed codes 0.349 and 0.757% FS (R4-5).
    * - X-2
      - The other block benches at the same crossings, once, to see whether a block stops working.
      - serious
@@ -262,14 +263,16 @@ corners of signoff/crossings.toml (X-1 to X-3).
        37.0 dB, unity-gain 303 / 401 / 231 kHz. thgen_dc: dV at code 32 0.2004 / 0.1998 / 0.2010 V,
        k(0) 0.701 and k(63) 1.289 at all three; bias currents 276 / 274 / 234 nA. vtoi_loop: phase
        margin 89.0 and 75.2 / 84.5 and 83.4 / 89.5 and 75.9 deg at 25 and 400 mV. thgen_loop: 72.5 /
-       71.4 / 76.1 deg. vtoi_rt: 593 / 593 / 741 kOhm. thgen_startup: reference up 2.6 / 4.2 / 3.7 us
+       71.4 / 76.1 deg. vtoi_rt: 593 / 593 / 741 kOhm. thgen_startup (three converters in one run,
+       since folded into the startup and vref_late benches, R4-1): reference up 2.6 / 4.2 / 3.7 us
        after a 1 us ramp and 11.3 / 10.7 / 11.2 us after a late VREF, with the start-up branch off
        after it (under 0.01 pA). conv at 200 mV, code 32: 203.7 / 203.2 / 135.6 kHz, duty 49.1 to 49.4%.
        wincomp_osc: 396.9 / 395.5 / 264.5 kHz at 400 mV and 30.1 / 26.6 / 21.0 kHz at 25 mV. This
        bench first stopped at every crossing on a measurement that found its own start edge again; it
        now counts edges from each level's start. mirror_dc at ss_fast_rc: ngspice found no DC
        operating point with VC held (node gr of the reference loop), so that bench gives no figure
-       there; the transient start-up at that crossing works (thgen_startup above).
+       there; the transient start-up at that crossing works (thgen_startup above). These figures are of
+       the schematic wincomp and the DAC of that time, (75 + code)/107.
    * - X-3
      - ss_fast_rc (ss transistors, fast passives, 1.08 V, -20 C): the follower gate at 400 mV was
        0.131 V below VDD, against the project row's 0.15 V.
@@ -287,16 +290,133 @@ corners of signoff/crossings.toml (X-1 to X-3).
      - serious
      - signoff/schematic.toml (kind models) runs the nl bench with every block from its schematic at
        tt, ss and ff, with the project row nonlinearity_schematic at the specification's 1.5% FS.
-     - CI, run of 012193b: 0.456 / 0.454 / 0.448% FS (tt / ss / ff, schematic) against 0.475 / 0.477 /
-       0.435% FS on the extracted core (signoff/pievfc.toml).
+     - CI, run of 3db2084: 0.459 / 0.461 / 0.441% FS (tt / ss / ff, schematic with the drawn fingers,
+       dummies and estimated loads since R4-4) against 0.473 / 0.476 / 0.433% FS on the extracted core
+       (signoff/pievfc.toml).
    * - S-2
      - The model takes its timing terms from the converter running at 50, 200 and 400 mV. Its
        agreement at 200 mV (model_agreement, a few ppm) therefore checks how the model assembles
        them, not whether it predicts.
      - serious
-     - None to the model. A check at the inputs where no term was taken: ``python3 scripts/model.py
-       against RUN`` runs the model at every input of the nl staircase at each corner, beside the
-       transistors' frequency.
-     - on the clean-clone run of c0db10d (outside CI): worst +0.127% (ff, 100 mV) at the six
-       inputs where no term was taken; the model's nonlinearity 0.512 / 0.503 / 0.409% FS against
-       0.475 / 0.477 / 0.435% FS on the extracted core (tt / ss / ff).
+     - Replaced by R4-2: no term comes from a whole converter now. ``python3 scripts/model.py
+       against RUN`` still runs the model at every input of the nl staircase at each corner, beside
+       the transistors' frequency.
+     - on the clean-clone run of 3db2084 (outside CI): worst -0.221% (ff, 350 mV) at the six inputs
+       where no timing term was taken, -0.149% at 200 mV (ff); the model's nonlinearity 0.506 /
+       0.499 / 0.396% FS against 0.473 / 0.476 / 0.433% FS on the extracted core (tt / ss / ff).
+   * - R4-1
+     - Finished ngspice runs were kept in build/simcache and handed from one bench to another (trim,
+       drift, the model bench and the model fault's run), so a figure could come from another
+       bench's netlist, options or corner, and a fault run did not simulate all it judged. Without
+       the store the run of 0fbf9de cost 10,639 core-seconds.
+     - serious
+     - scripts/simcache.py and its tests removed; every bench simulates what it reports. The cost
+       came down by making benches cheaper: the model's parameter benches run no free-running
+       converter (R4-2) and model_dc is one continued sweep a state (42 s to 9 s at tt); supply is
+       one run started at 1.08 V and stepped to 1.2 and 1.32 V (104 s to 83 s at tt); startup ends
+       70 us after the ramp; the trim pins' drivers are inverters, not buffers (R4-8).
+       thgen_startup, which ran three whole converters for 180 us (834 s at tt) and which no row
+       judged, so CI never ran it, is folded into the startup and vref_late benches, which print the
+       reference's own start.
+     - clean-clone .ci/run of 3db2084: 1510 s, 6,960 core-seconds, against 9,000, with no stored or
+       shared result (the run of 112405a, the same but for the code_step bench's step times, 6,476).
+       The model bench costs 75 s at tt, the trim bench 262 s and the drift bench 218 s (signoff sim).
+   * - R4-2
+     - The model took its capacitance, delays and excursion from the whole converter running free at
+       400, 200 and 50 mV, through the 200 mV point itself: with rth_unit_open at tt the transistors
+       gave 214.589 kHz and the model 214.592 kHz, so model_agreement could not fail on a term the
+       model leaves out.
+     - serious
+     - Every term from a bench of its own block, in place: model_dc (I_CH and I_DN against VIN and VC
+       with the node held), model_dac (the window at codes 0, each bit and 63), model_cap (the timing
+       node's charge against voltage in each comparator state: VC ramped up and down by a bench
+       source, C = (i_down - i_up)/(S_up + S_down), so the dc currents cancel) and model_timing (the
+       timing core, the V-to-I replaced by a bench current equal to model_dc's I_T at the mirror
+       input, so the mirror's output and sink capacitances load VC and IDIS; decision delays and
+       excursion at the slopes of 25, 200 and 400 mV). The model file opens with its equations.
+     - row model_agreement, a prediction now: -0.084 / -0.058 / -0.139% at tt / ss / ff (run of
+       3db2084, extracted core). The largest part left is the steered sinks' recovery after the
+       turn over V_H (about 1 us), which the model has no term for. ``python3 scripts/model.py
+       against`` on that run: worst -0.221% (ff, 350 mV) at the inputs where no timing term was
+       taken. With rth_unit_open at tt (outside CI, a patched clone of 3db2084): transistors
+       214.665 kHz, model 214.348 kHz, -0.148%; the model follows the faulted window (0.1504 V from
+       model_dac), and function_typ catches the fault.
+   * - R4-3
+     - No circuit fault moved a figure of the model: the faults were one circuit slip caught on the
+       transistors, a model-code slip, a layout slip and a logic slip. The DAC's own equation,
+       (75 + code)/107, gave k(0) = 0.701 and k(63) = 1.290, short of the specification's +-30% at
+       both ends.
+     - serious
+     - The DAC is now (70 + code)/102 (mirror input MPD 102 fingers, fixed MDF 70, bias mirror MPB
+       49 fingers so the biases hold within 1%); k(32) = 1, so the window at code 32 is unchanged,
+       and V_L rises 5 mV. Rows trim_range_low (k(0) at most 0.70), trim_range_high (k(63) at least
+       1.30) and trim_dnl (least step between adjacent codes from the model's bit weights, at least
+       0.5 LSB), and the fault dac_finger_on_wrong_bit (one finger of the MSB group switched by
+       TRIM4), which fails trim_dnl.
+     - run of 3db2084: k(0) 0.6866 / 0.6868 / 0.6866, k(63) 1.3031 / 1.3027 / 1.3031 (tt / ss / ff),
+       trim_dnl 0.987 LSB at tt (code 31 to 32); the fault gives -1.012 LSB (signoff sim on a patched
+       copy, before the trim pins' drivers) and is caught in the run's faults check, as are rth_unit_open (function_typ),
+       model_no_delay (+2.73% at tt) and trim_first_period_counted. Trimmed codes 30 / 11 / 55.
+   * - R4-4
+     - The crossings and the schematic configuration simulated a wincomp schematic that was not the
+       drawn cell: MN0A and MN0B as single 18 um devices where the layout draws 4.5 um fingers, whole
+       devices where it draws units, no dummies and no wire loads. At ff_slow_rc, 25 mV,
+       discharge_headroom was 0.167 V on it against 0.1527 V on the extracted core.
+     - serious
+     - signoff/crossings.toml gets wincomp's layout key. xschem/wincomp.sch holds the layout's 89 MOS
+       instances with their w and ng (22 dummies tied to their wells) and two rppd dummies, and 22
+       estimated loads of 1 fF with lvs_ignore; `make netlist` writes the LVS netlist with the
+       variable set, which signoff/wincomp.toml's LVS reads.
+     - run of 3db2084: crossings on the extracted core, discharge_headroom worst 0.155 V
+       (ff_slow_rc, 25 mV); schematic.toml nonlinearity 0.459 / 0.461 / 0.441% FS; wincomp DRC 0,
+       LVS match, and the layout fault ladder_tap_one_unit_off still fails LVS.
+   * - R4-5
+     - Trimmed nonlinearity at the low-supply crossings was judged nowhere: nl ran at code 32, and a
+       fast part trims near the top of the code range, where the charge cascode is short of
+       saturation at 1.08 V, 85 C.
+     - minor
+     - Rows nonlinearity_trimmed_ff (ff_low_hot at code 55) and nonlinearity_trimmed_ss (ss_fast_rc
+       at code 11) in signoff/crossings.toml at the specification's 1.5% FS; the codes are the trim
+       bench's with the present DAC.
+     - run of 3db2084 (extracted core): 0.349% FS (ff_low_hot, code 55), 0.757% FS (ss_fast_rc,
+       code 11, where fast passives run the slow part above its trimmed gain).
+   * - R4-6
+     - edges_at_zero counted edges for 40 us after a 20 us wait, so it saw no run-on below about
+       25 kHz, and passed at tt and ss while the converter ran on at about 1.6 kHz.
+     - minor
+     - Row current_at_zero replaces it: the charging and the net discharging current into the held
+       timing node at 0 V over their values at 25 mV (bench zero_dc), at most 1%. vin_zero still
+       runs for the restart, outside CI.
+     - run of 3db2084: 10.83 / 3.387 / 95.3% at tt / ss / ff, missed at every corner and listed in
+       signoff/pending; the circuit repair is later work.
+   * - R4-7
+     - wide_metal_space printed 2.0 when no wide line had a near neighbour, a default and not a
+       measurement.
+     - minor
+     - scripts/layout_rules.py prints the counts of wide lines and of measured pairs beside it, and
+       says that the margin is then the search window, a lower bound; tests for the counts.
+     - run of 3db2084: 28 wide Metal1 shapes (each a 0.6 x 0.6 um landing), 0 pairs: no wide line
+       runs beside a neighbour for more than 1 um, so M1.e applies nowhere on the core.
+   * - R4-8
+     - The trim pins had no driver: ideal sources, and 10 ns PWL edges in code_step, while each code
+       change kicks VLR by 20 to 30 mV.
+     - minor
+     - benches/trim_drive.inc: a kit inverter (sg13g2_inv_1) on its own supply for each pin, through
+       an estimated route of 15 fF, 130 Ohm, 15 fF; code.inc and code_step feed it, so every deck
+       that takes the code and the trim confirmation see real edges.
+     - code_step at tt (run of 3db2084): settle 2 periods, gap 0.854, worst first-period error
+       +1.47%; conv at tt 162.96 kHz.
+   * - R4-9
+     - Every deck included the leaf schematics after the cells that signoff supplies, so the
+       extracted core won only by the order of two definitions.
+     - minor
+     - benches/pins.inc includes only spice/pievfc.spice; signoff supplies the leaf cells. In
+       signoff/wincomp.toml, whose library is the drawn cell alone, the other blocks come in by
+       [spice] include.
+     - every configuration of the run of 3db2084; wincomp_delay in signoff/wincomp.toml 29.3 /
+       35.3 / 20.8 ns (tt / ss / ff).
+   * - R4-10
+     - `make sim` failed on a fresh clone: the sim target built the netlists but not the drawn core.
+     - serious for a user
+     - sim depends on the layout; .ci/run runs `make sim` first on its clean clone.
+     - run of 3db2084: make sim gave 162.96 kHz and 11.65 uW at 200 mV, tt, before the sign-off runs.
