@@ -14,8 +14,8 @@ scaled by the trim DAC, so
 
     f = VIN R19 / (2 R_T C_T VREF R_TH k(code)),   k(code) = (70 + code)/102
 
-less a term 4 t_d f from the comparator's decision delay t_d (29.5 ns at tt, 21.0 to 35.6 ns over
-the corners, extracted core, run of c0db10d).
+less a term 4 t_d f from the comparator's decision delay t_d (29.3 ns at tt, 20.8 to 35.3 ns over
+the corners, extracted core, run of 3db2084).
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), is the reference manual: pins, operating conditions, the trim
 procedure and its timing, and the electrical characteristics with their curves.
@@ -39,62 +39,66 @@ procedure and its timing, and the electrical characteristics with their curves.
 
 ## Results
 
-Figures of the clean-clone `.ci/run` of commit c0db10d (2026-12-25, 8 cores); the datasheet gives
+Figures of the clean-clone `.ci/run` of commit 3db2084 (2026-12-25, 8 cores); the datasheet gives
 them per corner with the conditions. The netlist column says what was simulated: **extracted** is
 the whole converter with the drawn window comparator taken from its extracted netlist and every
 other block from its schematic; **schematic** has every block from its schematic; **model** is the
-real-number model in Icarus; **RTL**, **flow** and **layout** are the trim controller's bench, its
-routed block and the drawn core's GDS. Corners: tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow passives),
-ff (1.32 V, 85 C, fast passives). Open rows are in signoff/pending with their reasons.
+real-number model in Icarus, with parameters from block benches on the extracted netlist; **RTL**,
+**flow** and **layout** are the trim controller's bench, its routed block and the drawn core's GDS.
+Corners: tt (1.2 V, 27 C), ss (1.08 V, -20 C, slow passives), ff (1.32 V, 85 C, fast passives).
+Open rows are in signoff/pending with their reasons.
 
 | row | limit | tt | ss | ff | netlist | status |
 |---|---|---|---|---|---|---|
-| function_typ: f at 200 mV, code 32 | 158.3 to 175 kHz | 162.9 | | | extracted | met |
-| function: f at 200 mV, code 32 | 125 to 208.3 kHz | 162.9 | 133.65 | 203.14 | extracted | met |
-| duty | 40 to 60 % | 49.02 | 48.94 | 49.11 | extracted | met |
-| nonlinearity, 25 to 400 mV | at most 1.5 % FS (goal 0.5 at tt) | 0.4748 | 0.4766 | 0.4346 | extracted | met, goal met |
-| nonlinearity_schematic (signoff/schematic.toml) | at most 1.5 % FS | 0.4556 | 0.4536 | 0.4479 | schematic | met |
-| trimmed_f200: error at 200 mV after trim, 1.2 V, 27 C; code found on the model and confirmed on transistors | -1.5 to 1.5 % | 0.455 (code 29) | 0.081 (code 10) | 0.028 (code 56) | extracted | met |
-| drift after trim, -20, 0, 27, 50, 85 C, box | at most 300 ppm/C (goal 100) | 11.58 | 9.77 | 17.63 | extracted | met, goal met |
-| supply: f change over 1.08 to 1.32 V | at most 0.5 % | 0.0062 | 0.0574 | 0.0022 | extracted | met |
-| power at 400 mV | at most 14 uW | 13.17 | | | extracted | met |
-| gain_sigma, 30 mismatch samples | at most 0.04 | 0.0270 | | | extracted | met |
-| gain_centre: mean gain of the 30 samples | 664 to 959 kHz/V | 789.8 | | | extracted | met |
-| startup, 1 us / 100 us supply ramp | at most 50 us | 16.47 / 3.916 | 25.22 / 7.076 | 12.0 / 2.917 | extracted | met |
-| vtoi_stability, 25 / 400 mV | at least 60 deg | 86.0 / 73.3 | 85.0 / 79.2 | 89.8 / 73.4 | extracted | met |
-| thgen_stability | at least 60 deg | 73.6 | 75.6 | 71.8 | extracted | met |
+| function_typ: f at 200 mV, code 32 | 158.3 to 175 kHz | 162.96 | | | extracted | met |
+| function: f at 200 mV, code 32 | 125 to 208.3 kHz | 162.96 | 133.69 | 203.22 | extracted | met |
+| duty | 40 to 60 % | 49.02 | 48.95 | 49.12 | extracted | met |
+| nonlinearity, 25 to 400 mV | at most 1.5 % FS (goal 0.5 at tt) | 0.4731 | 0.4755 | 0.4333 | extracted | met, goal met |
+| nonlinearity_schematic (signoff/schematic.toml) | at most 1.5 % FS | 0.4586 | 0.4605 | 0.4406 | schematic | met |
+| trimmed_f200: error at 200 mV after trim, 1.2 V, 27 C; code found on the model and confirmed on transistors | -1.5 to 1.5 % | -0.343 (code 30) | 0.150 (code 11) | -0.028 (code 55) | extracted | met |
+| drift after trim, -20, 0, 27, 50, 85 C, box | at most 300 ppm/C (goal 100) | 11.8 | 9.27 | 18.05 | extracted | met, goal met |
+| supply: f change over 1.08 to 1.32 V | at most 0.5 % | 0.0080 | 0.0559 | 0.0028 | extracted | met |
+| power at 400 mV | at most 14 uW | 13.25 | | | extracted | met |
+| gain_sigma, 30 mismatch samples | at most 0.04 | 0.0269 | | | extracted | met |
+| gain_centre: mean gain of the 30 samples | 664 to 959 kHz/V | 789.9 | | | extracted | met |
+| startup, 1 us / 100 us supply ramp | at most 50 us | 16.53 / 3.805 | 25.27 / 6.893 | 12.01 / 4.601 | extracted | met |
+| vtoi_stability, 25 / 400 mV | at least 60 deg | 86.0 / 73.2 | 84.9 / 79.2 | 89.8 / 73.3 | extracted | met |
+| thgen_stability | at least 60 deg | 73.5 | 75.6 | 71.8 | extracted | met |
 | mirror_loop: peaking of the sink loop | at most 1.25 dB | 0 | 0 | 0 | extracted | met |
-| discharge_headroom, 25 / 400 mV | at least 0.15 V | 0.177 / 0.260 | 0.195 / 0.266 | 0.157 / 0.251 | extracted | met |
-| saturation_margin, 25 / 400 mV | at least 0.05 V | 0.072 / 0.062 | 0.063 / 0.057 | 0.009 / 0.057 | extracted | open at ff |
+| discharge_headroom, 25 / 400 mV | at least 0.15 V | 0.179 / 0.262 | 0.197 / 0.268 | 0.160 / 0.254 | extracted | met |
+| saturation_margin, 25 / 400 mV | at least 0.05 V | 0.075 / 0.063 | 0.054 / 0.058 | 0.009 / 0.059 | extracted | open at ff |
 | vtoi_gate_low, 25 mV | at least 0.15 V | 0.227 | 0.278 | 0.170 | extracted | met |
 | vtoi_headroom_high, 400 mV | at least 0.15 V | 0.334 | 0.193 | 0.465 | extracted | met |
 | vtoi_loop_gain, 25 mV | at least 40 dB | 46.1 | 52.4 | 25.9 | extracted | open at ff |
-| edges_at_zero: edges after VIN steps to 0 V | 0 | 0 | 0 | 1 | extracted | open at ff |
-| code_step_settle / code_step_gap | 2 periods / 1.25 | 2 / 0.877 | | | extracted | met |
-| model_agreement: model against transistors at 200 mV | -0.5 to 0.5 % | 0.0004 | 0.000003 | 0.0007 | model, extracted | met |
+| current_at_zero: timing current at VIN = 0 over that at 25 mV | at most 1 % | 10.8 | 3.39 | 95.3 | extracted | open |
+| code_step_settle / code_step_gap | 2 periods / 1.25 | 2 / 0.854 | | | extracted | met |
+| model_agreement: model against transistors at 200 mV, a prediction from block benches | -0.5 to 0.5 % | -0.084 | -0.058 | -0.139 | model, extracted | met |
+| trim_range_low / trim_range_high: k(0), k(63) of the trim DAC | at most 0.70 / at least 1.30 | 0.6866 / 1.3031 | 0.6868 / 1.3027 | 0.6866 / 1.3031 | model, extracted | met |
+| trim_dnl: least step between adjacent codes | at least 0.5 LSB | 0.987 | | | model, extracted | met |
 | logic_bench / logic_reset | 0 / 0 failures | 0 / 0 (tt, ss and ff plants in one run) | | | RTL | met |
 | flow_setup_slack / flow_hold_slack / flow_violations, 5% derate | at least 0 ns / 0 ns / 0 | 4.639 ns / 0.096 ns / 0 (slow and fast stdcell corners) | | | flow | met |
 | latchup_tie_distance (LU.b) | at most 20 um | 11.47 | | | layout | met |
-| wide_metal_space: worst spacing margin | at least 0 um | 2.0 | | | layout | met |
-| delay of the window comparator (signoff/wincomp.toml) | 20 to 40 ns | 29.48 | 35.56 | 21.01 | extracted | met |
+| wide_metal_space: worst spacing margin | at least 0 um | 2.0 (a lower bound: 28 wide lines, no measured pair) | | | layout | met |
+| delay of the window comparator (signoff/wincomp.toml) | 20 to 40 ns | 29.29 | 35.35 | 20.82 | extracted | met |
 | wincomp DRC / LVS (signoff/wincomp.toml) | 0 errors / match | 0 / match | | | layout | met |
 
-The block rows at the crossings of the ranges (signoff/crossings.toml, schematic; ff_low_hot = ff,
-1.08 V, 85 C; ss_fast_rc = ss transistors, fast passives, 1.08 V, -20 C; ff_slow_rc = ff
+The block rows at the crossings of the ranges (signoff/crossings.toml, extracted wincomp; ff_low_hot =
+ff, 1.08 V, 85 C; ss_fast_rc = ss transistors, fast passives, 1.08 V, -20 C; ff_slow_rc = ff
 transistors, slow passives, 1.32 V, 85 C):
 
 | row | limit | ff_low_hot | ss_fast_rc | ff_slow_rc | netlist | status |
 |---|---|---|---|---|---|---|
-| discharge_headroom, 25 / 400 mV | at least 0.15 V | 0.181 / 0.276 | 0.224 / 0.296 | 0.167 / 0.258 | schematic | met |
-| saturation_margin, 25 / 400 mV | at least 0.05 V | -0.041 / 0.031 | 0.047 / 0.048 | -0.024 / 0.052 | schematic | open |
-| vtoi_gate_low / vtoi_headroom_high | at least 0.15 V | 0.171 / 0.222 | 0.288 / 0.162 | 0.158 / 0.498 | schematic | met |
-| vtoi_loop_gain, 25 mV | at least 40 dB | 26.1 | 51.7 | 23.7 | schematic | open at ff_low_hot, ff_slow_rc |
-| vtoi_stability / thgen_stability, worst | at least 60 deg | 74.6 / 72.5 | 81.7 / 71.4 | 76.0 / 76.1 | schematic | met |
-| mirror_loop | at most 1.25 dB | 0 | 0 | 0 | schematic | met |
-| delay | 20 to 40 ns | 20.75 | 26.29 | 23.61 | schematic | met |
+| discharge_headroom, 25 / 400 mV | at least 0.15 V | 0.168 / 0.263 | 0.200 / 0.272 | 0.155 / 0.245 | extracted | met |
+| saturation_margin, 25 / 400 mV | at least 0.05 V | -0.049 / 0.034 | 0.039 / 0.053 | -0.024 / 0.053 | extracted | open |
+| vtoi_gate_low / vtoi_headroom_high | at least 0.15 V | 0.171 / 0.222 | 0.288 / 0.162 | 0.158 / 0.498 | extracted | met |
+| vtoi_loop_gain, 25 mV | at least 40 dB | 26.1 | 51.7 | 23.7 | extracted | open at ff_low_hot, ff_slow_rc |
+| vtoi_stability / thgen_stability, worst | at least 60 deg | 74.6 / 72.5 | 81.7 / 71.4 | 76.0 / 76.1 | extracted | met |
+| mirror_loop | at most 1.25 dB | 0 | 0 | 0 | extracted | met |
+| delay | 20 to 40 ns | 20.71 | 28.98 | 24.06 | extracted | met |
+| nonlinearity at the trimmed code (55 fast, 11 slow) | at most 1.5 % FS | 0.349 | 0.757 | | extracted | met |
 
 The transfer at code 32 and its residual from each corner's least-squares line (extracted core, nl
-bench, run of c0db10d; more curves in the datasheet):
+bench, run of 3db2084; more curves in the datasheet):
 
 ![transfer](doc/transfer.png)
 
@@ -175,20 +179,17 @@ line is SIGNOFF PASS is signed off.** A run that ends SIGNOFF OPEN failed only o
 signoff/pending, which `make signoff` prints before the runs: figures not yet met, each with its
 best figure and its recorded attempts.
 
-CI's cost: the clean-clone `.ci/run` of commit c0db10d (2026-12-25, 8 cores) took 1309 s and
-7,645 core-seconds, the user and system time of everything it started, which `.ci/run` prints on
-its last line. That is 2.1 core-hours, under the 2.5 core-hours (9,000 core-seconds) that the whole run is
-allowed; on a 2-core machine it would take about 64 minutes of its 120. Its verdicts: signoff/wincomp.toml
-SIGNOFF PASS, signoff/crossings.toml SIGNOFF OPEN (saturation_margin and vtoi_loop_gain, listed),
-signoff/schematic.toml SIGNOFF PASS, signoff/pievfc.toml SIGNOFF OPEN (saturation_margin,
-vtoi_loop_gain and edges_at_zero at ff, listed). The command benches trim, drift and model run their
-ngspice decks through scripts/simcache.py. It keeps each finished run in build/simcache, keyed by the
-text of the deck and of every file it includes. So the trim and drift benches at one process, the
-model bench at tt and the model fault's run each simulate a deck only once. The run of 0fbf9de,
-before the store, gave the same figures in 2062 s and 10,639 core-seconds. Four clean-clone runs
-since, of c0db10d to 98e6f7e with the same figures, took 1302 to 1460 s and 7,486 to 8,422
-core-seconds on this machine: the count varies by about 12% from run to run, which leaves 7% to 17%
-below the 9,000.
+CI's cost: the clean-clone `.ci/run` of commit 3db2084 (2026-12-25, 8 cores) took 1510 s and
+6,960 core-seconds, the user and system time of everything it started, which `.ci/run` prints on
+its last line. That is under the 9,000 core-seconds (2.5 core-hours) that the whole run is
+allowed; on a 2-core machine it would take about 58 minutes of its 120. No bench stores or shares a
+result: each simulates what it reports, and a fault run simulates all it judges. Its verdicts:
+`make sim` 162.96 kHz at tt, 200 mV; signoff/wincomp.toml SIGNOFF PASS; signoff/crossings.toml
+SIGNOFF OPEN (saturation_margin and vtoi_loop_gain, listed); signoff/schematic.toml SIGNOFF PASS;
+signoff/pievfc.toml SIGNOFF OPEN (saturation_margin and vtoi_loop_gain at ff, current_at_zero at
+every corner, listed), with its four faults caught. The run of 112405a, the same but for the
+code_step bench's step times, took 6,476 core-seconds; core-seconds have varied by about 12% from
+run to run of the same work on this machine.
 
 Where the plan named a package the machine serves, it is used as named. xschem, ngspice, KLayout,
 Icarus, OpenROAD and signoff come with the machine. pytest and matplotlib (for the plots) come from
