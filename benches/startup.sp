@@ -1,5 +1,5 @@
 * startup: supply ramp from 0 V over tramp, 200 mV input
-* also the reference's own start: the follower current of thgen (mf), vhr, and the start-up branches
+* also the reference's own start: the follower current of thgen (mf) and the start-up branches
 * (g injector msu3, pd pull-down msu6), which must be off once the loop runs
 
 .include fixture.inc
@@ -12,7 +12,7 @@ vvin vin_s 0 {vin}
 vspan span 0 {tramp}
 
 .control
-save v(fout) v(vdd) v(xdut.xcore.fbr) v(vref) v(span) v(xdut.xcore.vhr)
+save v(fout) v(vdd) v(xdut.xcore.fbr) v(vref) v(span)
 + @n.xdut.xcore.xthgen.xmf.nsg13_lv_nmos[ids] @n.xdut.xcore.xthgen.xmsu3.nsg13_lv_nmos[ids]
 + @n.xdut.xcore.xthgen.xmsu6.nsg13_lv_pmos[ids]
 op
@@ -20,21 +20,18 @@ let stop = v(span) + 70u
 tran 50n $&stop
 wrdata ramp.dat v(fout) v(vdd) v(xdut.xcore.fbr) v(vref)
 
-* the reference up: the last time the follower current and vhr are 1% from their final values
+* the reference up: the last time the follower current is 1% from its final value; vhr is not
+* judged so, since each decision of the running converter kicks it by about 1%
 let iref = @n.xdut.xcore.xthgen.xmf.nsg13_lv_nmos[ids]
 let inject = @n.xdut.xcore.xthgen.xmsu3.nsg13_lv_nmos[ids]
 let pulldown = @n.xdut.xcore.xthgen.xmsu6.nsg13_lv_pmos[ids]
 let last = length(iref) - 1
 let ifinal = iref[last]
-let hfinal = v(xdut.xcore.vhr)[last]
 let ei = abs(iref/ifinal - 1)
-let eh = abs(v(xdut.xcore.vhr)/hfinal - 1)
 let m_cross = -1
 let m_ref = -1
-let m_vhr = -1
 meas tran m_cross when v(vdd)=1.08 cross=1
 meas tran m_ref when ei=0.01 cross=last
-meas tran m_vhr when eh=0.01 cross=last
 * a reference already settled when vdd crosses 1.08 V reads 0
 if m_cross > 0
   if m_ref > 0
@@ -43,13 +40,6 @@ if m_cross > 0
       let ref_up_us = 0
     end
     print ref_up_us
-  end
-  if m_vhr > 0
-    let vhr_up_us = (m_vhr - m_cross)*1e6
-    if vhr_up_us < 0
-      let vhr_up_us = 0
-    end
-    print vhr_up_us
   end
 end
 let i_ref_na = ifinal*1e9
