@@ -75,8 +75,11 @@ signoff/crossings.toml (X-1 to X-3).
      - Start-up row had no time origin.
      - serious
      - Time from VDD crossing 1.08 V; level-sensing start-up.
-     - startup row at both ramps and all corners in the sign-off run; vref_late and thgen_startup
-       benches.
+     - startup row at both ramps and all corners in the sign-off run, whose bench also prints the
+       reference's start and the start-up branches' currents after it (run of 3db2084: reference up
+       2.6 / 4.7 / 3.3 us after VDD crosses 1.08 V on a 1 us ramp, tt / ss / ff; branches under
+       0.1 pA at the end); the vref_late bench, which no row names, so CI does not run it (signoff
+       sim, outside CI).
    * - DR-8
      - V-to-I headroom at 400 mV, ss.
      - serious
