@@ -322,7 +322,8 @@ signoff/crossings.toml (X-1 to X-3).
        judged, so CI never ran it, is folded into the startup and vref_late benches, which print the
        reference's own start.
      - clean-clone .ci/run of 3db2084: 1510 s, 6,960 core-seconds, against 9,000, with no stored or
-       shared result (the run of 112405a, the same but for the code_step bench's step times, 6,476).
+       shared result (the run of 112405a, the same but for the code_step bench's step times, 6,476;
+       the run of 7679653, with the same figures, 7,569).
        The model bench costs 75 s at tt, the trim bench 262 s and the drift bench 218 s (signoff sim).
    * - R4-2
      - The model took its capacitance, delays and excursion from the whole converter running free at

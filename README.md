@@ -188,7 +188,9 @@ result: each simulates what it reports, and a fault run simulates all it judges.
 SIGNOFF OPEN (saturation_margin and vtoi_loop_gain, listed); signoff/schematic.toml SIGNOFF PASS;
 signoff/pievfc.toml SIGNOFF OPEN (saturation_margin and vtoi_loop_gain at ff, current_at_zero at
 every corner, listed), with its four faults caught. The run of 112405a, the same but for the
-code_step bench's step times, took 6,476 core-seconds; core-seconds have varied by about 12% from
+code_step bench's step times, took 6,476 core-seconds. The run of 7679653, after the startup bench
+stopped printing a settling time of vhr and the documents changed, gave the same figures, row for
+row, in 1582 s and 7,569 core-seconds, with the same verdicts; core-seconds vary by about 10% from
 run to run of the same work on this machine.
 
 Where the plan named a package the machine serves, it is used as named. xschem, ngspice, KLayout,
