@@ -1,4 +1,3 @@
-import graphlib
 import os
 
 import pya
@@ -86,13 +85,44 @@ ROWS = [
     ("up", [("VSS", "MN2D MNCB"), ("VSS", "-MSWT1 MSWT1 MSWT2 MNSB MSWT3 -MSWT1")]),
     ("up", [("VSS", "MN0A+MN0A MN0B+MN0B MN0B+MN0B MN0A+MN0A", 24.0)]),
 ]
-# decision nets first: they get the best spines; no spine crosses the track of a quiet net
-PRIORITY = "Y YB FO ND NU N1B N2C VS KP KN".split()
-LONE = set(PRIORITY) | {"YM", "NDM", "NUM", "NCM"}  # tracks with no neighbour on the levels beside them
-QUIET = {"Y": 0.6, "YB": 0.6}  # net: clearance of other spines and tracks from its tracks, um
+# routing: each channel from the bottom (channel c runs under row c), its metal2 tracks level by level from its
+# foot, PITCH apart, left to right on a level. NET^ takes a net's stubs from below and NETv those from above,
+# where one track would make them cross. The decision nets have no neighbour on the levels beside them.
+TRACKS = [
+    ["VLR", "VC", "TP VR", "", "N2C VS V0", "PBP LH", "VDD VSS"],
+    ["VDD ND NS1", "SW", "PBP", "", "N2C", "", "VSS"],
+    ["NCM NDM", "", "NUM YM", "", "VBC", "V0", "N2C NBS", "", "NU ND YB", "", "VSS"],
+    ["ND Y FO VS"],
+    ["VDD", "", "NU YB", "", "N1B IBC LH"],
+    ["VSS IBO", "VC NS2", "TN", "VHR", "VDD", "NS1", "IBC"],
+    ["VDD", "IBC", "NBS", "VBC NS1", "NS2", "VSS"],
+    ["VSS", "NS2 NBS", "VBC SW", "V0"],
+    ["VSS", "V0"],
+]
+# metal3 spines joining a net's tracks: net: (x, channels); y and yb keep 0.6 um from other spines and tracks
+SPINES = {
+    "VDD": (1.55, (0, 1, 4, 5, 6)),
+    "PBP": (5.8, (0, 1)),
+    "NU": (9.15, (2, 4)),
+    "N2C": (10.55, (0, 1, 2)),
+    "VBC": (11.55, (2, 6, 7)),
+    "VSS": (13.95, (0, 1, 2, 5, 6, 7, 8)),
+    "VC": (14.45, (0, 5)),
+    "ND": (15.45, (1, 2, 3)),
+    "NS2": (19.55, (5, 6, 7)),
+    "IBC": (23.5, (4, 5, 6)),
+    "YB": (29.4, (2, 4)),
+    "VS": (35.0, (0, 3)),
+    "NBS": (36.1, (2, 6, 7)),
+    "NS1": (36.6, (1, 5, 6)),
+    "SW": (37.1, (1, 7)),
+    "LH": (38.05, (0, 4)),
+    "V0": (38.55, (0, 2, 7, 8)),
+}
+TIGHT = {3}  # the decision node's channel, drawn tight
 
 GAP, TAP_GAP, WELL_GAP, TAP = 0.4, 0.6, 2.5, 0.78
-PITCH, SPINE_PITCH, CLEAR, QUIET_CLEAR = 0.5, 0.5, 0.5, 0.45
+PITCH, CLEAR, QUIET_CLEAR = 0.5, 0.5, 0.45
 PAD = {False: (0.1, 0.53, 0.30), True: (0.07, 0.37, 0.14)}  # gate pad poly and contact beyond the active; turned: small
 
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0), "via1": (19, 0),
@@ -253,94 +283,45 @@ for n, (x, box, net) in enumerate(pads):
     if net in outside and (n == 0 or pads[n - 1][2] != net):
         terminals.append((0, False, net, ladder_x + x, None, 0.13, None))
 
-# each channel: a track for each net, or one for its rising and one for its falling stubs where one track
-# would make stubs cross; a track whose stubs rise beside another's falling stubs lies below it
-priority = lambda net: (PRIORITY.index(net) if net in PRIORITY else len(PRIORITY), net)
-sides = {}
-for t in terminals:
-    sides.setdefault((t[0], t[2]), set()).add(t[1])
-split = set()
-key_of = lambda t: (t[0], 1 if len(sides[t[0], t[2]]) == 2 and (t[0], t[2]) not in split else 0 if t[1] else 2, t[2])
-below = {}  # track: tracks that must lie lower
-for c in range(len(ROWS) + 1):
-    here = [t for t in terminals if t[0] == c]
-    while True:
-        for key in [key for key in below if key[0] == c]:
-            del below[key]
-        below.update({key_of(t): set() for t in here})
-        for s in here:
-            for t in here:
-                if s[1] and not t[1] and s[2] != t[2] and abs(s[3] - t[3]) < s[5] + t[5] + 0.2:
-                    below[key_of(t)].add(key_of(s))
-        try:
-            tuple(graphlib.TopologicalSorter({k: v for k, v in below.items() if k[0] == c}).static_order())
-            break
-        except graphlib.CycleError as error:
-            split.add((c, max(error.args[1][:-1], key=lambda key: priority(key[2]))[2]))
-
-# spines on metal3 for nets with more than one track, where they add the least track length (most dearly in
-# channels of decision nets), clear of each other and of the quiet nets' tracks
+# tracks from TRACKS: each terminal lands on its net's track in its channel, which must be typed there
+assert len(TRACKS) == len(ROWS) + 1
+levels = {(c, token): level for c, channel in enumerate(TRACKS) for level, tokens in enumerate(channel)
+          for token in tokens.split()}
+net_of = lambda key: key[1][:-1] if key[1][-1] in "^v" else key[1]
+assert not any((c, token + side) in levels for c, token in levels for side in "^v"), "a net typed whole and split"
+key_of = lambda t: next((key for key in ((t[0], t[2]), (t[0], t[2] + ("^" if t[1] else "v"))) if key in levels), None)
+missing = sorted({(t[0], t[2]) for t in terminals if key_of(t) is None})
+assert not missing, f"nets with no track in their channel: {missing}"
 reach = {}
 for t in terminals:
     reach.setdefault(key_of(t), []).append(t[3])
-keep_out = {key: (min(xs) - 0.4 - QUIET[key[2]], max(xs) + 0.4 + QUIET[key[2]])
-            for key, xs in reach.items() if key[2] in QUIET}
-busy = [1 + len({key[2] for key in below if key[0] == c and key[2] in PRIORITY}) for c in range(len(ROWS) + 1)]
-spine = {}
-for net in sorted({key[2] for key in below}, key=priority):
-    keys = [key for key in below if key[2] == net]
-    if len(keys) < 2:
-        continue
-    channels = [key[0] for key in keys]
-    xs = sorted(x for key in keys for x in reach[key])
-    free = lambda x: all(abs(x - other) >= SPINE_PITCH * (2 if net in PRIORITY or name in PRIORITY else 1)
-                         or max(channels) < min(cs) or min(channels) > max(cs) for name, (other, cs) in spine.items()) and \
-        not any(min(channels) <= key[0] <= max(channels) and a <= x <= b for key, (a, b) in keep_out.items() if key[2] != net)
-    cost = lambda x: (sum(max(0, min(reach[key]) - x, x - max(reach[key])) * busy[key[0]] for key in keys), abs(x - xs[len(xs) // 2]))
-    x = min((n / 20 for n in range(round(xs[0] * 20) - 200, round(xs[-1] * 20) + 200) if free(n / 20)), key=cost)
-    spine[net] = (x, channels)
+assert set(reach) == set(levels), f"tracks no terminal reaches: {sorted(set(levels) - set(reach))}"
+for s in terminals:  # a rising stub's track lies below the track of a falling stub beside it
+    for t in terminals:
+        if s[0] == t[0] and s[1] and not t[1] and s[2] != t[2] and abs(s[3] - t[3]) < s[5] + t[5] + 0.2:
+            assert levels[key_of(s)] < levels[key_of(t)], f"stubs of {s[2]} and {t[2]} cross in channel {s[0]}"
+tracks_of = {}
+for key in levels:
+    tracks_of.setdefault(net_of(key), []).append(key)
+spine = {net: SPINES[net] for net, keys in tracks_of.items() if len(keys) > 1}
+assert set(spine) == set(SPINES), f"spines typed for nets of one track, or missing: {set(spine) ^ set(SPINES)}"
+for net, (x, channels) in spine.items():
+    assert sorted({key[0] for key in tracks_of[net]}) == sorted(channels), f"spine {net} joins {channels}"
 for key, xs in reach.items():
-    xs += [spine[key[2]][0]] if key[2] in spine else []
+    xs += [spine[net_of(key)][0]] if net_of(key) in spine else []
 span = {key: (min(xs) - 0.2, max(max(xs) + 0.2, min(xs) + 0.6)) for key, xs in reach.items()}
-
-# levels: tracks reached from below or from both sides, each as low as its order allows, then tracks reached only
-# from above, each as high as it can in as few levels as will do; the supplies first, then the decision nets
-levels, count = {}, []
-gap = lambda a, b: max(QUIET.get(a[2], 0), QUIET.get(b[2], 0), 0.3)
-for c in range(len(ROWS) + 1):
-    keys = sorted((key for key in below if key[0] == c), key=lambda key: (key[2] not in ("VDD", "VSS"), priority(key[2]), key[1]))
-    clash = lambda key, level: any(abs(levels[other] - level) <= (1 if {key[2], other[2]} & LONE else 0)
-                                   and other != key and span[other][0] < span[key][1] + gap(key, other)
-                                   and span[key][0] < span[other][1] + gap(key, other) for other in levels if other[0] == c)
-    lower = [key for key in keys if key[1] < 2]
-    while len(levels) < sum(1 for key in levels if key[0] != c) + len(lower):
-        key = next(key for key in lower if key not in levels and below[key] <= set(levels))
-        levels[key] = max([levels[other] + 1 for other in below[key]] + [0])
-        while clash(key, levels[key]):
-            levels[key] += 1
-    height = max([levels[key] + 1 for key in lower] + [1])
-    upper = [key for key in keys if key[1] == 2]
-    while True:
-        for key in upper:
-            lowest = max([levels[other] + 1 for other in below[key]] + [0])
-            levels[key] = height - 1
-            while levels[key] >= lowest and clash(key, levels[key]):
-                levels[key] -= 1
-            if levels[key] < lowest:
-                break
-        else:
-            break
-        for key in upper:
-            levels.pop(key, None)
-        height += 1
-    count.append(height)
+for c, channel in enumerate(TRACKS):  # tracks on a level in order, apart
+    for tokens in channel:
+        keys = [(c, token) for token in tokens.split()]
+        for a, b in zip(keys, keys[1:]):
+            assert span[a][1] + 0.3 <= span[b][0], f"tracks {a} and {b} overlap"
+count = [len(channel) for channel in TRACKS]
 
 # heights: each channel, then the row above it; a quiet net's channel is drawn tight
-quiet = {key[0] for key in levels if key[2] in QUIET and key[1] == 1}
-assert all(ROWS[c - 1][0] == "up" for c in quiet)
+assert all(ROWS[c - 1][0] == "up" for c in TIGHT)
 channel_y, row_y = [], []
 for c in range(len(ROWS) + 1):
-    clear = QUIET_CLEAR if c in quiet else CLEAR
+    clear = QUIET_CLEAR if c in TIGHT else CLEAR
     channel_y.append(0.0 if c == 0 else row_y[c - 1] + heights[c - 1] + clear)
     row_y.append(channel_y[c] + (count[c] - 1) * PITCH + clear)
 track_y = {key: channel_y[key[0]] + level * PITCH for key, level in levels.items()}
@@ -409,14 +390,14 @@ for c, from_below, net, x, y, half, r in terminals:
 for key, y in track_y.items():
     x1, x2 = span[key]
     rect("m2", x1, y - 0.1, x2, y + 0.1)
-    if key[2] in spine:
-        via("via2", spine[key[2]][0], y)
+    if net_of(key) in spine:
+        via("via2", spine[net_of(key)][0], y)
 for net, (x, channels) in spine.items():
-    ys = [y for key, y in track_y.items() if key[2] == net]
+    ys = [y for key, y in track_y.items() if net_of(key) == net]
     rect("m3", x - 0.1, min(ys) - 0.15, x + 0.1, max(max(ys) + 0.15, min(ys) + 0.75))
 for net in PORTS:
     if net in spine:
-        ys = [y for key, y in track_y.items() if key[2] == net]
+        ys = [y for key, y in track_y.items() if net_of(key) == net]
         top.shapes(index["m3label"]).insert(pya.DText(net, spine[net][0], max(ys)))
     else:
         top.shapes(index["m2label"]).insert(pya.DText(net, *first[net]))
@@ -426,4 +407,4 @@ os.makedirs(os.path.join(root, "build", "layout"), exist_ok=True)
 layout.write(os.path.join(root, "build", "layout", "wincomp.gds"))
 box = top.dbbox()
 print(f"wincomp: {box.width():.2f} x {box.height():.2f} um = {box.width() * box.height():.0f} um2, "
-      f"{len(spine)} spines, split tracks {sorted(split)}")
+      f"{len(spine)} spines")
