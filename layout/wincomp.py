@@ -65,6 +65,11 @@ DEVICES = {
 LADDER = {"w": 1, "l": 63.775, "b": 5}
 RESISTORS = ["LH R1B", "R1B R2B", "R2B R3B", "R3B R4B", "R4B R5B", "R5B VR",
              "VR R7B", "R7B R8B", "R8B R9B", "R9B R10B", "R10B R11B", "R11B V0"]
+# slot of each unit above, from the left, its first net on the left pad or with < on the right; slots 0 and 13 are
+# dummies. LH-VR units (A) and VR-V0 units (B) lie A B B A A B B A A B B A, common centroid:
+# A (1 + 4 + 5 + 12 + 8 + 9) / 6 = 6.5, B (10 + 11 + 7 + 6 + 3 + 2) / 6 = 6.5, the array's middle.
+# Facing pads of one net join on metal1 (4-5, 8-9-10-11, 7-6, 3-2); the other joints are tracks in channel 0
+CHAIN = "1 4 5 12 8 9 10 11 7< 6< 3< 2<"
 PORTS = "VDD VSS VC VHR VLR VS VR FO IBC IBO".split()
 
 # rows from the bottom: side of drains and sources, then (well net, units left to right[, least x])
@@ -89,7 +94,7 @@ ROWS = [
 # foot, PITCH apart, left to right on a level. NET^ takes a net's stubs from below and NETv those from above,
 # where one track would make them cross. The decision nets have no neighbour on the levels beside them.
 TRACKS = [
-    ["VLR", "VC", "TP VR", "", "N2C VS V0", "PBP LH", "VDD VSS"],
+    ["VLR", "VC R4B", "TP VR", "R8B", "N2C VS V0 R10B", "PBP LH R1B R3B", "VDD VSS"],
     ["VDD ND NS1", "SW", "PBP", "", "N2C", "", "VSS"],
     ["NCM NDM", "", "NUM YM", "", "VBC", "V0", "N2C NBS", "", "NU ND YB", "", "VSS"],
     ["ND Y FO VS"],
@@ -99,7 +104,7 @@ TRACKS = [
     ["VSS", "NS2 NBS", "VBC SW", "V0"],
     ["VSS", "V0"],
 ]
-# metal3 spines joining a net's tracks: net: (x, channels); y and yb keep 0.6 um from other spines and tracks
+# metal3 spines joining a net's tracks: net: (x, channels it joins)
 SPINES = {
     "VDD": (1.55, (0, 1, 4, 5, 6)),
     "PBP": (5.8, (0, 1)),
@@ -266,8 +271,14 @@ for r, items in enumerate(placed):
                 channel = sd_channel if turned else gate_channel
                 terminals.append((channel, up if turned else not up, gate, item["x"] + centre, edge + sign * (PAD[turned][2] - 0.05), width, r))
 
-# ladder: units side by side, every other one mirrored so that like ends face, a dummy at each end
-ladder_nets = [["VSS", "VSS"]] + [pair.split() for pair in RESISTORS] + [["VSS", "VSS"]]
+# ladder: units side by side in the slots of CHAIN, every other one mirrored so that like ends face
+slots = [int(token.rstrip("<")) for token in CHAIN.split()]
+assert sorted(slots) == list(range(1, len(RESISTORS) + 1)), CHAIN
+half = len(slots) // 2
+assert sum(slots[:half]) == sum(slots[half:]), "the two halves' centroids differ"
+ladder_nets = [["VSS", "VSS"] for _ in range(len(RESISTORS) + 2)]
+for pair, token in zip(RESISTORS, CHAIN.split()):
+    ladder_nets[int(token.rstrip("<"))] = pair.split()[::-1] if token.endswith("<") else pair.split()
 resistor, resistor_m1, _, _ = pcell("rppd", {k: f"{v:g}u" if k != "b" else str(v) for k, v in LADDER.items()})
 body = resistor.dbbox_per_layer(index["polyres"])
 resistor_pitch = body.width() + 0.38  # salblocks merge
@@ -279,8 +290,9 @@ pads = [(n * resistor_pitch + box.center().x, box, net) for n, nets in enumerate
 outside = {net for device in DEVICES.values() for net in device[4].split()} | set(PORTS)
 width = max(item["x2"] for items in placed for item in items if item.get("group"))
 ladder_x = width + 3.0
-for n, (x, box, net) in enumerate(pads):
-    if net in outside and (n == 0 or pads[n - 1][2] != net):
+runs = [(x, net) for n, (x, box, net) in enumerate(pads) if n == 0 or pads[n - 1][2] != net]  # pads joined on metal1
+for x, net in runs:
+    if net in outside or [other for _, other in runs].count(net) > 1:
         terminals.append((0, False, net, ladder_x + x, None, 0.13, None))
 
 # tracks from TRACKS: each terminal lands on its net's track in its channel, which must be typed there

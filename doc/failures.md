@@ -440,3 +440,26 @@ step landed at the start of a period, and the code-32 stretch held only four who
 next step. Fix: the steps moved to 54.07 us (0.9 of a code-0 period) and 90.71 us (0.87 of a
 code-32 period), from the edges of that run. signoff sim code_step at tt: settle 2 periods, gap
 0.8538, worst first-period error +1.465% (extracted wincomp, other blocks schematic).
+
+## The swing ladder unmatched, and the core's routing searched (layout review)
+
+The twelve rppd units of the swing ladder lay in chain order, the six LH-VR units on one side of VR and
+the six VR-V0 units on the other, so a linear gradient across the 102 um array became an asymmetry of
+the swing about VR. And layout/wincomp.py ordered each channel's tracks by a topological sort, split
+tracks on a cycle and placed the metal-3 spines by a cost: a small router, which the layout rules
+exclude, and one that could move every wire for a change of one device. Fix: the units lie
+A B B A A B B A A B B A between the two dummies (A LH-VR, B VR-V0; CHAIN), both centroids at slot 6.5;
+each channel's tracks and each spine are typed (TRACKS, SPINES beside ROWS), first as what the search
+had decided (the GDS came out identical, XOR empty), and the script asserts that every terminal's net
+has a track in its channel. Area 145.18 x 70.02 um before and after; make core-lvs clean; the delay
+29.285 / 35.345 / 20.82 ns at tt / ss / ff before and after. Three failures on the way:
+
+1. The first check that no rising stub crosses a falling one paired terminals of different channels
+   ("stubs of PBP and NCM cross in channel 1"). Fix: it pairs terminals of one channel only.
+2. With tracks typed by net, a slip in RESISTORS that renames ladder nodes stops the build at the
+   missing track and never reaches LVS: ladder_tap_one_unit_off renames R5B to VR and VR to R6B. Fix: the
+   chain puts the units on both sides of VR's tap in adjacent slots (8, 9, 10), so the nodes that the
+   slip renames are facing pads joined on metal1 and need no track; the patched copy builds, and LVS
+   fails on it (rppd L 1967.7 against 2361.3 um from LH to VR).
+3. The fault patch no longer applied once the import and CHAIN moved its context. Fix: context renewed,
+   the slip unchanged.
