@@ -463,3 +463,63 @@ has a track in its channel. Area 145.18 x 70.02 um before and after; make core-l
    fails on it (rppd L 1967.7 against 2361.3 um from LH to VR).
 3. The fault patch no longer applied once the import and CHAIN moved its context. Fix: context renewed,
    the slip unchanged.
+
+## The timing current sources at 1.08 V: a cascode bias that follows I_T (attempts before the change)
+
+The plan for the edges of the range (R4-11) made VBP in the mirror from a diode fed a copy of I_T, so
+that the split of VDD - V_H between MPO and MPOC follows the current. Each attempt below is a copy of
+the mirror's netlist in a scratch worktree, run by `signoff sim ... wincomp_margin` at 25 and 400 mV
+(schematic, extracted wincomp), the figure the least |VDS| - vdss at code 63, V_H, of the device named.
+None was kept; the row stays in signoff/pending.
+
+1. A diode MVP (0.5u/14u) fed a quarter copy of the sink current (a 2u/8u unit on NG), mirror and
+   cascodes widened (MPOC 64u/4u). MPO went into triode at every corner at 25 mV (-0.079 V at
+   ff_low_hot, -0.092 at tt, -0.44 at ss, where the mirror input collapsed to 24 mV). The narrow
+   0.5 um diode has a much lower |Vt| than the 64 um cascode, so it sits far less inverted than its
+   current density says, and VBP stayed within 0.3 V of VDD.
+2. The diode fed the whole copy (8u/8u unit), at 2u/40u and 1u/60u. The dense diode runs in strong
+   inversion at 400 mV, its VSG grows faster than the cascode's, and MPOC fell to -0.133 V
+   (2u/40u, ff_low_hot, 400 mV) and -0.209 V (1u/60u).
+3. A two-device replica (MVA in triode under the diode MVB, both on VBP; MVB a quarter of MPOC at a
+   quarter current), MVA at 1u/30u, 2u/30u, 4u/120u and 2u/60u. In weak inversion MPO's VSD should
+   be n UT ln(S_B/S_A), about 0.19 V at 85 C for these ratios; it came out 0.02 to 0.07 V (MPO
+   -0.056 to -0.095 V at ff_low_hot, 25 mV), again from the |Vt| shift between unequal geometries.
+4. The existing diode and a smaller fixed current (thgen's MVPS 0.3u/60u and 0.5u/40u) plus a copy
+   of the sink current (1u/8u, 1.5u/8u, 2u/8u units on NG), mirror 48u/12u or 72u/12u, cascodes
+   32u/4u or 64u/4u. The best split, 72u/12u and 64u/4u with a 2u/8u copy and MVPS 0.5u/40u, met the
+   top at ff_low_hot (MPO 0.066 / 0.073 V, MPOC 0.058 / 0.033 V at 25 / 400 mV) but left MPO at
+   0.009 V at ss, 400 mV and 0.025 V at ss_fast_rc, where the fixed design has 0.057 V. The VBP that
+   the hot, fast crossing needs and the one the cold, slow corner needs differ by about 60 mV more
+   than the diode's own change over process and temperature. A wider diode (2u/4u) put MPO into
+   triode at every corner.
+
+The plan's review also showed (a VBP swept by a bench source at ff_low_hot, 400 mV, code 63) that no
+VBP gives both MPO and MPOC 0.05 V there with the present 48u/12u and 32u/4u: the sum of the two
+margins is at most 0.096 V. Widening to 72u/12u and 64u/4u raised it to 0.105 V (attempt 4), so a
+tracking bias would have to hold the split within 2 to 3 mV at that crossing.
+
+## The sinks at a higher current density, and a floor current in the NMOS side (plan review)
+
+The plan also moved the sinks MND, MNS1 and MNS2 from 8u/8u to 2u/16u, so that the sink gate sits
+above the lv NMOS's leakage at VGS = 0 at ff, 85 C (34 nA for 8u/8u, a lone device). The review ran
+it (wincomp_margin with the plan's mirror, scratch copy): MND at 25 mV rose from -0.024 to 0.18 V at
+ff_slow_rc, but the sinks lost saturation at 400 mV at every corner (-0.024 V at ff_low_hot, 0.009 V
+at tt), since IDIS is VR less MR's VGS and the denser sinks need 0.22 V of vdss against 0.145 V. At
+2u/8u and 4u/12u they still missed at ff_low_hot (0.009 and 0.020 V). Not kept.
+
+A floor current I_X (four PD fingers, about 20 nA) injected into MND's drain and eight into IDIS, with
+the 8u/8u sinks: MND at 25 mV rose from 0.009 to 0.069 V at ff and from -0.024 to 0.039 V at
+ff_slow_rc, but MNDC stays in triode there (ND 0.20 V) and MR is unchanged (0.030 V at ff_slow_rc,
+25 mV). At zero input the floor keeps NG at 0.084 V at ff, so the sinks no longer leak, but in the
+review's run with the V-to-I giving no current at all the net discharge at 0 V was still 3.2 nA at ff
+(6% of its 25 mV value): MND runs at VDS 0.23 V and the sinks at 0.40 V there (+7.5%), and MP3's own
+leakage (0.73 nA) is copied twice into the sinks. A lone 48u/12u lv PMOS conducts 0.42 nA at VSG = 0
+at ff, 85 C, which alone is 0.94% of I_CH at 25 mV. Not kept in this form.
+
+## A constant current drawn from FB (probe)
+
+An ideal sink of 50 to 400 nA at FB, cancelled by an ideal source into ID, lifts the follower's gate
+at 25 mV (vtoi_dc, signoff sim, scratch copy): 150 nA with MF at 3u/40u gives 48.0 dB at ff_slow_rc
+(from 23.7) and keeps 0.170 V of top headroom at ss_fast_rc. But a MOS sink at FB sees VDS = VIN,
+25 mV at the bottom of the range, where it is in triode, so its current follows VIN and a fixed
+source can not cancel it. Not built.
