@@ -4,8 +4,8 @@
 .subckt pievfc_core VDD VSS VIN VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 FO VC
 
 * input v-to-i loop
-xotav VDD VSS VIN FBV GV IBV ota
-xvtoi VDD VSS GV FBV ID vtoi
+xotav VDD VSS FBV VIN AV IBV ota
+xvtoi VDD VSS AV GV FBV ID IBV vtoi
 
 * reference loop, thresholds and biases
 xotar VDD VSS VREF FBR GR IBR ota
@@ -34,6 +34,7 @@ xw14 IBR VSS cparasitic C=2f
 xw15 IBC VSS cparasitic C=2f
 xw17 IBO VSS cparasitic C=2f
 xw18 VBP VSS cparasitic C=2f
+xw19 AV VSS cparasitic C=2f
 
 .ends pievfc_core
 

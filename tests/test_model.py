@@ -653,8 +653,8 @@ def subckt_lines(path, name):
 def test_timing_core_is_the_macro_core_less_the_v_to_i():
     core = subckt_lines(os.path.join(ROOT, "spice", "pievfc.spice"), "pievfc_core")
     bench = subckt_lines(os.path.join(ROOT, "benches", "blocks", "model_core.inc"), "timing_core")
-    # the input ota, the follower and R_T, and the wire loads of the two nets only they touch
+    # the input ota, the second stage, follower and R_T, and the wire loads of the three nets only they touch
     v_to_i = [line for line in core if line.split()[0] in ("xotav", "xvtoi")
-              or line.split()[1] in ("gv", "fbv") and line.endswith("cparasitic c=2f")]
-    assert len(v_to_i) == 4
+              or line.split()[1] in ("av", "gv", "fbv") and line.endswith("cparasitic c=2f")]
+    assert len(v_to_i) == 5
     assert sorted(bench) == sorted(line for line in core if line not in v_to_i)

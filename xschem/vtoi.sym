@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 110 {}
+B 4 -60 -10 60 150 {}
 L 4 -80 10 -60 10 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=VDD dir=inout}
 T {VDD} -55 4 0 0 0.2 0.2 {}
@@ -15,13 +15,19 @@ L 4 -80 30 -60 30 {}
 B 5 -82.5 27.5 -77.5 32.5 {name=VSS dir=inout}
 T {VSS} -55 24 0 0 0.2 0.2 {}
 L 4 -80 50 -60 50 {}
-B 5 -82.5 47.5 -77.5 52.5 {name=G dir=inout}
-T {G} -55 44 0 0 0.2 0.2 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=A dir=inout}
+T {A} -55 44 0 0 0.2 0.2 {}
 L 4 -80 70 -60 70 {}
-B 5 -82.5 67.5 -77.5 72.5 {name=FB dir=inout}
-T {FB} -55 64 0 0 0.2 0.2 {}
+B 5 -82.5 67.5 -77.5 72.5 {name=G dir=inout}
+T {G} -55 64 0 0 0.2 0.2 {}
 L 4 -80 90 -60 90 {}
-B 5 -82.5 87.5 -77.5 92.5 {name=ID dir=inout}
-T {ID} -55 84 0 0 0.2 0.2 {}
-T {@symname} -50 115 0 0 0.25 0.25 {}
+B 5 -82.5 87.5 -77.5 92.5 {name=FB dir=inout}
+T {FB} -55 84 0 0 0.2 0.2 {}
+L 4 -80 110 -60 110 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=ID dir=inout}
+T {ID} -55 104 0 0 0.2 0.2 {}
+L 4 -80 130 -60 130 {}
+B 5 -82.5 127.5 -77.5 132.5 {name=IB dir=inout}
+T {IB} -55 124 0 0 0.2 0.2 {}
+T {@symname} -50 155 0 0 0.25 0.25 {}
 T {@name} -50 -30 0 0 0.25 0.25 {}

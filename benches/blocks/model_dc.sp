@@ -45,7 +45,7 @@ bpull xdut.xcore.vhr 0 i = v(gf) * (v(xdut.xcore.vhr) - v(vft))
 
 vgrt grt 0 0
 vfbrt fbrt 0 0.2
-xrt vdd 0 grt fbrt vdd vtoi
+xrt vdd 0 0 grt fbrt vdd vdd vtoi
 
 .control
 set noaskquit

@@ -13,7 +13,7 @@ xc vdd 0 vin vref 0 vdd 0 0 0 0 fo vc pievfc_core
 
 .control
 set noaskquit
-save v(vin) v(vdd) v(xc.gv) v(xc.fbv) v(xc.id) @n.xc.xvtoi.xmf.nsg13_lv_nmos[ids]
+save v(vin) v(vdd) v(xc.av) v(xc.gv) v(xc.fbv) v(xc.id) @n.xc.xvtoi.xmf.nsg13_lv_nmos[ids]
 dc vin 0 0.6 0.005
 if length(v(vin)) = 121
   let it = @n.xc.xvtoi.xmf.nsg13_lv_nmos[ids]
@@ -24,6 +24,8 @@ if length(v(vin)) = 121
     echo "it_over_vin_us_$&mv = $&q"
     let q = v(xc.gv)[$k]
     echo "g_v_$&mv = $&q"
+    let q = v(xc.av)[$k]
+    echo "a_v_$&mv = $&q"
     let q = (v(vin)[$k]-v(xc.fbv)[$k])*1e3
     echo "err_mv_$&mv = $&q"
     let q = v(xc.id)[$k]-v(xc.fbv)[$k]
@@ -31,6 +33,13 @@ if length(v(vin)) = 121
     let q = v(xc.id)[$k]-v(vin)[$k]
     echo "id_minus_vin_$&mv = $&q"
   end
+  * at zero input: the follower's current and gate
+  let q = it[0]*1e9
+  echo "it_0_na = $&q"
+  let q = v(xc.gv)[0]
+  echo "g_v_0 = $&q"
+  let q = v(xc.fbv)[0]*1e3
+  echo "fb_mv_0 = $&q"
   let q = v(vdd)[80]-v(xc.gv)[80]
   echo "ota_top_headroom_400 = $&q"
 

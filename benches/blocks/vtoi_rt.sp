@@ -2,7 +2,7 @@ vtoi_rt: R_T of vtoi at -20, 27 and 85 C (follower off; names carry T + 100)
 vdd vdd 0 {vdd}
 vg g 0 0
 vfb fb 0 0.4
-xvtoi vdd 0 g fb vdd vtoi
+xvtoi vdd 0 0 g fb vdd vdd vtoi
 .control
 set noaskquit
 foreach t -20 27 85

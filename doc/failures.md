@@ -463,3 +463,26 @@ has a track in its channel. Area 145.18 x 70.02 um before and after; make core-l
    fails on it (rppd L 1967.7 against 2361.3 um from LH to VR).
 3. The fault patch no longer applied once the import and CHAIN moved its context. Fix: context renewed,
    the slip unchanged.
+
+## V-to-I second stage: its level, its compensation and the follower width (four attempts)
+
+The ota now drives an NMOS common-source stage in vtoi (MCS, PMOS load MPL on IBV), whose drain is
+the follower gate; Miller CC with a series rppd RZ from G to the ota's output A. Figures from
+signoff sim vtoi_dc and loops (schematic, wincomp extracted):
+1. MCS 1u/4u at 120 nA: A sat at 0.15 to 0.17 V at ff, where the ota's cascoded branch is no better
+   off than before; VIN - FB became +1.7 mV and the gate at 25 mV, ff_slow_rc fell to 0.147 V
+   (vtoi_gate_low). Fixed with a long narrow MCS, which puts A one VGS up (0.29 V at ff, 85 C).
+2. 120 nA, CC 1.35 pF, RZ 312 kOhm: phase margin -19 deg at ff, 400 mV (UGF 305 kHz) and 50 deg at
+   25 mV. The pole at G (gm of MCS against the follower's gate capacitance) sat near the crossing,
+   and a larger CC alone made 400 mV no better (-10 deg with 3.75 pF). Fixed with 180 nA in the
+   stage (MPL 3u/8u), CC 2.4 pF and RZ 780 kOhm, whose left-half-plane zero lies near the crossing:
+   80 deg or more at every corner and both ends (loops); gain margin 12.8 to 22.6 dB where it was
+   read, on copies of the loops deck at ff and ff_low_hot 400 mV and ff and ss 25 mV.
+3. MF 2.1u/40u, to lift the gate at 25 mV: VDD - gate at 400 mV, ss_fast_rc fell to 0.139 V
+   (vtoi_headroom_high), as the follower is near strong inversion there. Fixed with 2.3u: 0.152 V
+   and 0.155 V against the two 0.15 V bars. The ota's offset now puts FB 0.9 mV under VIN at ff
+   (it was 1.5 mV over it), which is what takes the spare from the low row.
+4. Zero input: the loop takes the gate to 18 to 24 mV, but at ff, 85 C the follower still carries
+   3.2 nA there (subthreshold, VGS about 20 mV), and the charge current at 0 V is 9.8% of its value
+   at 25 mV (zero_dc ich_zero_pct; 0.78% at tt, 0.05% at ss). Not fixed: the gate at 0 V would
+   still leave about 5%, and the replica injection was dropped at review.
