@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 150 {}
+B 4 -60 -10 60 170 {}
 L 4 -80 10 -60 10 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=VDD dir=inout}
 T {VDD} -55 4 0 0 0.2 0.2 {}
@@ -29,5 +29,8 @@ T {VBP} -55 104 0 0 0.2 0.2 {}
 L 4 -80 130 -60 130 {}
 B 5 -82.5 127.5 -77.5 132.5 {name=VBN dir=inout}
 T {VBN} -55 124 0 0 0.2 0.2 {}
-T {@symname} -50 155 0 0 0.25 0.25 {}
+L 4 -80 150 -60 150 {}
+B 5 -82.5 147.5 -77.5 152.5 {name=PD dir=inout}
+T {PD} -55 144 0 0 0.2 0.2 {}
+T {@symname} -50 175 0 0 0.25 0.25 {}
 T {@name} -50 -30 0 0 0.25 0.25 {}

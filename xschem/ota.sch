@@ -70,12 +70,12 @@ C {lab_pin.sym} 720 70 0 1 {name=l45 lab=X3}
 C {lab_pin.sym} 680 100 0 0 {name=l46 lab=D1}
 C {lab_pin.sym} 720 130 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 720 100 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MPN l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MPN l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 880 -300 0 0 {name=l50 lab=IB}
 C {lab_pin.sym} 920 -270 0 1 {name=l51 lab=VCN}
 C {lab_pin.sym} 920 -300 0 1 {name=l52 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=MNN l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=MNN l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 70 0 1 {name=l53 lab=VCN}
 C {lab_pin.sym} 880 100 0 0 {name=l54 lab=VCN}
 C {lab_pin.sym} 920 130 0 1 {name=l55 lab=VSS}
@@ -109,6 +109,6 @@ T {simple long pmos mirror:} 480 -370 0 0 0.2 0.2 {}
 T {top swing to vdd-0.1} 480 -350 0 0 0.2 0.2 {}
 T {nmos cascodes} 540 -160 0 0 0.2 0.2 {}
 T {mirror outputs} 660 170 0 0 0.2 0.2 {}
-T {cascode bias 1:1} 880 -360 0 0 0.2 0.2 {}
+T {cascode bias at half the tail current} 880 -360 0 0 0.2 0.2 {}
 T {narrow: x3/x4 at ~4 vt} 880 170 0 0 0.2 0.2 {}
 T {wire load estimates} 1100 360 0 0 0.2 0.2 {}

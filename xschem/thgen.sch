@@ -21,6 +21,7 @@ C {iopin.sym} -600 -140 0 0 {name=p14 lab=IBR}
 C {iopin.sym} -600 -120 0 0 {name=p15 lab=IBC}
 C {iopin.sym} -600 -80 0 0 {name=p17 lab=IBO}
 C {iopin.sym} -600 -60 0 0 {name=p18 lab=VBP}
+C {iopin.sym} -600 -40 0 0 {name=p19 lab=PD}
 T {reference loop: vref across r19} -40 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPD l=20u w=51u ng=102 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=VDD}
@@ -104,16 +105,13 @@ T {threshold string} 760 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 -300 0 0 {name=RS1 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -330 0 0 {name=l51 lab=VHR}
 C {lab_pin.sym} 800 -270 0 0 {name=l52 lab=rth_1}
-T {r_th: 4 units, dv = 0.2 v at code 32} 830 -320 0 0 0.2 0.2 {}
+T {r_th: 3 units, dv = 0.15 v at code 32: leaves 0.36 v over v_h at code 63, 1.08 v} 830 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 -210 0 0 {name=RS2 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -240 0 0 {name=l53 lab=rth_1}
 C {lab_pin.sym} 800 -180 0 0 {name=l54 lab=rth_2}
 C {sg13g2_pr/rppd.sym} 800 -120 0 0 {name=RS3 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -150 0 0 {name=l55 lab=rth_2}
-C {lab_pin.sym} 800 -90 0 0 {name=l56 lab=rth_3}
-C {sg13g2_pr/rppd.sym} 800 -30 0 0 {name=RS4 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 -60 0 0 {name=l57 lab=rth_3}
-C {lab_pin.sym} 800 0 0 0 {name=l58 lab=VLR}
+C {lab_pin.sym} 800 -90 0 0 {name=l56 lab=VLR}
 C {sg13g2_pr/rppd.sym} 800 60 0 0 {name=RS5 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 30 0 0 {name=l59 lab=VLR}
 C {lab_pin.sym} 800 90 0 0 {name=l60 lab=ro_1}
@@ -134,8 +132,11 @@ C {lab_pin.sym} 800 480 0 0 {name=lrs10_1 lab=ro_5}
 C {lab_pin.sym} 800 540 0 0 {name=lrs10_2 lab=ro_6}
 C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=RS11 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 570 0 0 {name=lrs11_1 lab=ro_6}
-C {lab_pin.sym} 800 630 0 0 {name=lrs11_2 lab=VSS}
-T {r_off: 7 units carry all 133 dac fingers: v_l fixed at 0.456 v} 830 220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 630 0 0 {name=lrs11_2 lab=ro_7}
+C {sg13g2_pr/rppd.sym} 800 690 0 0 {name=RS12 w=1e-6 l=190e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 660 0 0 {name=lrs12_1 lab=ro_7}
+C {lab_pin.sym} 800 720 0 0 {name=lrs12_2 lab=VSS}
+T {r_off: 7.49 units carry all 133 dac fingers: v_l fixed at 0.487 v, room for mr at 25 mv and 85 c} 830 220 0 0 0.2 0.2 {}
 T {dac: fixed 70/102 and bits 1..32/102: k 0.686 .. 1.304} 1060 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=MDF l=20u w=35u ng=70 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -330 0 1 {name=l65 lab=VDD}
@@ -342,18 +343,18 @@ C {lab_pin.sym} 5170 -180 0 1 {name=l217 lab=IBO}
 C {lab_pin.sym} 5170 -120 0 1 {name=l218 lab=VSS}
 C {lab_pin.sym} 5130 -150 0 0 {name=l219 lab=NBD}
 C {lab_pin.sym} 5170 -150 0 1 {name=l220 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5450 -300 0 0 {name=MVP l=14u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5450 -300 0 0 {name=MVP l=28u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5470 -330 0 1 {name=l221 lab=VDD}
 C {lab_pin.sym} 5470 -270 0 1 {name=l222 lab=VBP}
 C {lab_pin.sym} 5430 -300 0 0 {name=l223 lab=VBP}
 C {lab_pin.sym} 5470 -300 0 1 {name=l224 lab=VDD}
-T {vbp diode: mpo 50 mv past vdss at ss, 400 mv} 5520 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5450 -150 0 0 {name=MVPS l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {vbp diode, 0.5u/28u: mpo 50 mv past vdss at ss, 400 mv} 5520 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5450 -150 0 0 {name=MVPS l=80u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5470 -180 0 1 {name=l225 lab=VBP}
 C {lab_pin.sym} 5470 -120 0 1 {name=l226 lab=VSS}
 C {lab_pin.sym} 5430 -150 0 0 {name=l227 lab=NBD}
 C {lab_pin.sym} 5470 -150 0 1 {name=l228 lab=VSS}
-T {125 na} 5520 -170 0 0 0.2 0.2 {}
+T {about 30 na; the mirror adds (i_t + i_x)/9} 5520 -170 0 0 0.2 0.2 {}
 T {estimated wire loads} -40 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 850 0 0 {name=CP1 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 0 820 0 0 {name=l237 lab=G}

@@ -58,5 +58,8 @@ T {IBO} 75 84 0 1 0.2 0.2 {}
 B 5 97.5 107.5 102.5 112.5 {name=VBP dir=inout}
 L 4 80 110 100 110 {}
 T {VBP} 75 104 0 1 0.2 0.2 {}
+B 5 97.5 127.5 102.5 132.5 {name=PD dir=inout}
+L 4 80 130 100 130 {}
+T {PD} 75 124 0 1 0.2 0.2 {}
 T {@symname} -30 -30 0 0 0.25 0.25 {}
 T {@name} -30 -50 0 0 0.25 0.25 {}

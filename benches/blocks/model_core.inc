@@ -6,10 +6,10 @@
 
 * reference loop, thresholds and biases
 xotar VDD VSS VREF FBR GR IBR ota
-xthgen VDD VSS GR FBR VHR VLR TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IBV IBR IBC IBO VBP thgen
+xthgen VDD VSS GR FBR VHR VLR TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IBV IBR IBC IBO VBP PDR thgen
 
 * timing node
-xmirror VDD VSS ID VC IDIS VBP VR mirror
+xmirror VDD VSS ID VC IDIS VBP VR PDR mirror
 xsteer VDD VSS VC VS VR IDIS steer
 xwincomp VDD VSS VC VHR VLR VS VR FO IBC IBO wincomp
 
@@ -29,6 +29,7 @@ xw14 IBR VSS cparasitic C=2f
 xw15 IBC VSS cparasitic C=2f
 xw17 IBO VSS cparasitic C=2f
 xw18 VBP VSS cparasitic C=2f
+xw20 PDR VSS cparasitic C=2f
 
 .ends timing_core
 
