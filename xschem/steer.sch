@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 160 0 1 {name=l8 lab=VSS}
 T {3.6u: idis 2 mv higher for the sinks at 400 mv, v_l - idis keeps 0.05 v past vdss at 25 mv;} 45 105 0 0 0.2 0.2 {}
 T {replica MNDC (4u at I_T) in mirror: XD a little above IDIS} 45 125 0 0 0.2 0.2 {}
 T {timing capacitor} 280 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=CT model=cap_cmim w=61.8e-6 l=61.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=CT model=cap_cmim w=53.5e-6 l=53.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l9 lab=VC}
 C {lab_pin.sym} 320 30 0 0 {name=l10 lab=VSS}
-T {5.7 pf for dv = 0.15 v: c_t dv as before, about 163 khz at 200 mv, tt} 365 -45 0 0 0.2 0.2 {}
+T {4.29 pF for dv = 0.2 v: about 164 kHz at 200 mV, tt} 365 -45 0 0 0.2 0.2 {}

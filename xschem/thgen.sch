@@ -105,13 +105,16 @@ T {threshold string} 760 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 -300 0 0 {name=RS1 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -330 0 0 {name=l51 lab=VHR}
 C {lab_pin.sym} 800 -270 0 0 {name=l52 lab=rth_1}
-T {r_th: 3 units, dv = 0.15 v at code 32: leaves 0.36 v over v_h at code 63, 1.08 v} 830 -320 0 0 0.2 0.2 {}
+T {r_th: 4 units, dv = 0.2 v at code 32; 3 units raised gain_sigma to 0.049} 830 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 -210 0 0 {name=RS2 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -240 0 0 {name=l53 lab=rth_1}
 C {lab_pin.sym} 800 -180 0 0 {name=l54 lab=rth_2}
 C {sg13g2_pr/rppd.sym} 800 -120 0 0 {name=RS3 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -150 0 0 {name=l55 lab=rth_2}
-C {lab_pin.sym} 800 -90 0 0 {name=l56 lab=VLR}
+C {lab_pin.sym} 800 -90 0 0 {name=l56 lab=rth_3}
+C {sg13g2_pr/rppd.sym} 800 -30 0 0 {name=RS4 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -60 0 0 {name=l57 lab=rth_3}
+C {lab_pin.sym} 800 0 0 0 {name=l58 lab=VLR}
 C {sg13g2_pr/rppd.sym} 800 60 0 0 {name=RS5 w=1e-6 l=389e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 30 0 0 {name=l59 lab=VLR}
 C {lab_pin.sym} 800 90 0 0 {name=l60 lab=ro_1}
@@ -348,7 +351,7 @@ C {lab_pin.sym} 5470 -330 0 1 {name=l221 lab=VDD}
 C {lab_pin.sym} 5470 -270 0 1 {name=l222 lab=VBP}
 C {lab_pin.sym} 5430 -300 0 0 {name=l223 lab=VBP}
 C {lab_pin.sym} 5470 -300 0 1 {name=l224 lab=VDD}
-T {vbp diode, 0.5u/28u: mpo 50 mv past vdss at ss, 400 mv} 5520 -320 0 0 0.2 0.2 {}
+T {vbp diode, 0.5u/28u: mpo and mpoc 50 mv past vdss at ss, 400 mv, code 63} 5520 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5450 -150 0 0 {name=MVPS l=80u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5470 -180 0 1 {name=l225 lab=VBP}
 C {lab_pin.sym} 5470 -120 0 1 {name=l226 lab=VSS}
