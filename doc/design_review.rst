@@ -3,7 +3,8 @@ Design review
 
 Each serious finding of the plan's review (DR-1 to DR-8), of the second reading of the plan
 (R2-1 to R2-5), of the review of the first landed design (R3-1 to R3-10) and of the review of the
-sign-off's evidence (R4-1 to R4-10) is listed with its failing case, severity, fix or reason for
+sign-off's evidence (R4-1 to R4-15) and of the review of the change for the edges of the range
+(R5-1 to R5-5) is listed with its failing case, severity, fix or reason for
 none, and the test or run that covers it with its result now. Each figure names its netlist.
 Sign-off runs of signoff/pievfc.toml and signoff/crossings.toml simulate the extracted window
 comparator with the other blocks from their schematics. signoff/schematic.toml simulates every
@@ -13,7 +14,8 @@ by CI. "The run of 012193b" is the clean-clone `.ci/run` of that commit, and ear
 row name the circuit of their time. "The run of 3db2084" is the clean-clone `.ci/run` of that
 commit (2026-12-25), on the circuit described here: the trim DAC at (70 + code)/102, the trim pins
 driven by kit inverters, the wincomp schematic as drawn. The crossings are the corners of
-signoff/crossings.toml (X-1 to X-3).
+signoff/crossings.toml (X-1 to X-3). "The run of a3b7646" is the clean-clone `.ci/run` of that
+commit (2026-12-25), after the changes for the edges of the range (R4-11 to R4-15, R5-1 to R5-5).
 
 .. list-table::
    :header-rows: 1
@@ -142,6 +144,8 @@ signoff/crossings.toml (X-1 to X-3).
        pending after three attempts (doc/failures.md); crossings (signoff/crossings.toml): -0.041 V
        at ff_low_hot, MPOC at V_H, code 63, 25 mV; 0.047 V at ss_fast_rc (MPOC); listed after three
        attempts on the top of the window (doc/failures.md, X-1).
+       Since R4-11 (run of a3b7646): met at tt, ss and ff and at ss_fast_rc and ff_slow_rc; open
+       at ff_low_hot only.
    * - R3-3
      - ff, 25 mV: OTA output device out of saturation with the gate at 0.18 V; loop gain 29 dB, VIN -
        FB = -1.1 to -1.5 mV.
@@ -151,6 +155,8 @@ signoff/crossings.toml (X-1 to X-3).
      - row vtoi_loop_gain (vtoi_dc, dc loop gain from the error's slope; run of 012193b): 46.1 dB tt,
        52.4 ss, 25.9 ff (28.3 before X-3), pending; crossings (signoff/crossings.toml) 26.1 dB
        (ff_low_hot), 23.7 dB (ff_slow_rc), 51.7 dB (ss_fast_rc).
+       Since R4-12 (second stage, run of a3b7646): 84.7 / 87.6 / 56.5 dB and 56.8 / 87.0 / 56.2 dB
+       at the crossings, met.
    * - R3-4
      - The delay bench used ideal sources and printed only the mean at code 32.
      - serious
@@ -254,6 +260,9 @@ signoff/crossings.toml (X-1 to X-3).
        ss_fast_rc / ff_slow_rc), missed at both ff crossings; V-to-I phase margin at least 74.6 deg,
        reference loop at least 71.4 deg; mirror loop peaking 0 dB; decision delay 20.7 to 29.0 ns;
        nonlinearity at the trimmed codes 0.349 and 0.757% FS (R4-5).
+       Run of a3b7646 (since R4-11 to R4-13): only saturation_margin at ff_low_hot misses (-0.035 /
+       -0.049 V at 25 / 400 mV); vtoi_loop_gain at least 56.2 dB; trimmed codes 53 and 10, their
+       nonlinearity 0.502 and 0.667% FS.
    * - X-2
      - The other block benches at the same crossings, once, to see whether a block stops working.
      - serious
@@ -393,6 +402,7 @@ signoff/crossings.toml (X-1 to X-3).
        runs for the restart, outside CI.
      - run of 3db2084: 10.83 / 3.387 / 95.3% at tt / ss / ff, missed at every corner and listed in
        signoff/pending; the circuit repair is later work.
+       Since R4-13 (run of a3b7646): 0.658 / 0.035 / 26.1%, open at ff only.
    * - R4-7
      - wide_metal_space printed 2.0 when no wide line had a near neighbour, a default and not a
        measurement.
@@ -424,3 +434,105 @@ signoff/crossings.toml (X-1 to X-3).
      - serious for a user
      - sim depends on the layout; .ci/run runs `make sim` first on its clean clone.
      - run of 3db2084: make sim gave 162.96 kHz and 11.65 uW at 200 mV, tt, before the sign-off runs.
+   * - R4-11
+     - The timing current sources leave saturation at the ends of the window: at ff_low_hot (ff,
+       1.08 V, 85 C), code 63, 25 mV the charge cascode MPOC is -0.049 V from saturation, because
+       VBP is fixed while I_T spans 16:1; at ff, 25 mV the reference sink MND keeps 0.009 V, because
+       the 8u/8u sinks conduct 28 to 34 nA at VGS = 0 at 85 C and their gate sits near 20 mV.
+     - serious
+     - Repaired at tt, ss, ff, ss_fast_rc and ff_slow_rc: VBP's diode takes a copy of the sink
+       current (MNV), so the cascode bias falls as I_T grows; a floor current of 8 reference fingers
+       into MND's drain and 17 into IDIS keeps the sink gate above the sinks' leakage; V_L raised to
+       0.487 V and MR widened to 3.6u/1u for the steering device at 25 mV. Not repaired at
+       ff_low_hot: there the top of the window at code 63 leaves too little for MPO and MPOC
+       together (R5-1), a 0.15 V window that closed it raised gain_sigma to 0.049, and the row stays
+       in signoff/pending (doc/failures.md).
+     - wincomp_margin, rows saturation_margin in signoff/pievfc.toml and signoff/crossings.toml;
+       run of a3b7646: tt / ss / ff 0.100 / 0.074 / 0.058 V at 25 mV and 0.076 / 0.054 / 0.063 V at
+       400 mV; ss_fast_rc 0.063 / 0.063, ff_slow_rc 0.053 / 0.075, ff_low_hot -0.035 / -0.049 V
+       (listed); gain_sigma 0.0372
+   * - R4-12
+     - The V-to-I loop runs out of gain at 25 mV: 25.9 dB at ff, 26.1 at ff_low_hot, 23.7 at
+       ff_slow_rc, since the follower gate sits at 0.16 to 0.17 V, where the ota's cascoded NMOS
+       output branch can not keep both devices saturated.
+     - serious
+     - A second stage in vtoi: an NMOS common source (0.75u/16u) from the ota's output to the
+       follower gate on a PMOS load on IBV, Miller compensation (2.4 pF with a 780 kOhm rppd
+       nulling resistor) in place of the 1.35 pF to VSS; the ota's inputs swap at the instance. The
+       ota's output now sits one VGS up (0.27 to 0.40 V), where its cascoded branch is saturated.
+     - vtoi_dc and loops at tt, ss, ff and the three crossings; run of a3b7646: loop gain 84.7 / 87.6 / 56.5 dB (tt / ss / ff), 56.8 / 87.0 / 56.2 dB
+       (ff_low_hot / ss_fast_rc / ff_slow_rc); phase margin at least 79.8 deg at 25 and 400 mV at every
+       corner and crossing; gate rows 0.152 V at worst (ff_slow_rc) and 0.155 V (ss_fast_rc);
+       supply row 0.19% at tt (0.008% before), power 13.32 uW
+   * - R4-13
+     - The converter does not stop at zero input: the follower conducts at the ota's low output
+       limit, and at ff, 85 C the sinks conduct at VGS = 0.
+     - serious
+     - Repaired at tt and ss: the second stage pulls the follower's gate to about 20 mV at VIN = 0,
+       and the floor current's one-finger excess (17 fingers against 2 x 8) leaves no net current
+       through MR when I_T stops. Not at ff: the follower still conducts 3.7 nA there at VGS near
+       0, the charge mirror leaks about 0.4 nA, and the sinks at their higher VDS at zero input
+       outrun the excess (doc/failures.md). The row stays in signoff/pending at ff.
+     - zero_dc, row current_at_zero; vin_zero (restart); run of a3b7646: 0.658 / 0.035 / 26.1% (tt / ss / ff); vin_zero (signoff sim of a3b7646): no
+       edge in the window at tt and ss, one at ff; the restart within 0.0014% at every corner
+   * - R4-14
+     - The swing ladder's twelve rppd units lay in chain order, LH to VR on one side and VR to V0 on
+       the other, so a linear gradient became an asymmetry of the swing about VR.
+     - minor
+     - layout/wincomp.py places the units A B B A A B B A A B B A between the two dummies (A from LH
+       to VR, B from VR to V0), both centroids at slot 6.5, asserted in the script; the order is
+       typed (CHAIN).
+     - make core-lvs: DRC 0, LVS match; the fault ladder_tap_one_unit_off still fails LVS (rppd L
+       1967.7 against 2361.3 um); wincomp_delay in the run of a3b7646: 29.14 / 32.91 / 20.66 ns (tt / ss / ff)
+   * - R4-15
+     - layout/wincomp.py ordered each channel's tracks by a topological sort, split tracks on a cycle
+       and placed the metal-3 spines by a cost: a small router, and a change of one device could
+       move every wire.
+     - minor
+     - Tracks and spines are typed as data beside ROWS (TRACKS, SPINES); the script asserts that
+       every terminal's net has a track in its channel, that every typed track has a terminal and
+       that each spine joins exactly its net's channels. The typed tables first reproduced the
+       search's result: the GDS was identical (XOR empty on every layer).
+     - make core-lvs; scripts/layout_rules.py on the GDS: LU.b worst 11.47 um, no wide-metal pair;
+       wincomp_delay on the new extraction within 0.02 ns of the old (signoff sim)
+   * - R5-1
+     - At ff_low_hot, 400 mV, code 63 no VBP keeps both MPO and MPOC 0.05 V from saturation: a VBP
+       swept by a bench source gives at most 0.096 V for the two margins together (best 0.049 /
+       0.047 V at VBP = 0.542 V).
+     - serious
+     - A tracking bias alone can not close R4-11 at that crossing. A 0.15 V window did (with an
+       rhigh resistor in VBP's diode, least margin 0.052 V everywhere), but cost gain_sigma (0.049
+       against 0.04) and was reverted; wider mirror devices raised VSG instead of lowering vdss.
+       Listed in signoff/pending.
+     - wincomp_margin with VBP from a bench source (scratch copy, outside CI); row saturation_margin
+       in signoff/crossings.toml
+   * - R5-2
+     - Sinks at W/L 1/8, as planned, lose saturation at 400 mV at every corner (MNS1 -0.024 V at
+       ff_low_hot, 0.009 V at tt), and the steering device MR already misses at 25 mV (0.031 V at
+       ff_slow_rc), which the plan did not list.
+     - serious
+     - The sinks stay at 8u/8u; the floor current keeps MND's gate up instead. V_L raised from 0.457
+       to 0.487 V and MR widened to 3.6u/1u.
+     - wincomp_margin at every corner and crossing; row saturation_margin
+   * - R5-3
+     - At zero input at ff the net discharge current stays at 3.2 nA (6% of its 25 mV value) even
+       when the V-to-I gives no current: the floor's planned 1 nA excess is smaller than MND's VDS
+       mismatch to the sinks (+7.5%) and MP3's leakage copied twice; and a 48u/12u PMOS alone
+       conducts 0.42 nA at VSG = 0 at ff, 85 C (0.94% of I_CH at 25 mV).
+     - serious
+     - The excess is one whole finger (4.9 nA): enough at tt and ss, not at ff (26%). Listed in
+       signoff/pending with R4-13.
+     - zero_dc at tt, ss, ff; row current_at_zero
+   * - R5-4
+     - The plan took the power today as 12.7 uW; the power bench gives 13.25 uW at 400 mV, tt.
+     - minor
+     - The budget was recomputed from 13.25 uW. The built change first gave 14.01 uW; the VBP
+       diode's currents at half density and the otas' cascode bias at half current bring it under.
+     - power; run of a3b7646: 13.32 uW
+   * - R5-5
+     - A follower-leakage replica injected into ID shifts f at 200 mV by -0.95% at 85 C and -0.14%
+       at 27 C at ff, about 85 to 90 ppm/C of drift (hand analysis from a lone 3u/40u device: 2.53,
+       0.36 and 0.05 nA at 85, 27 and -20 C).
+     - minor
+     - The replica is not built.
+     - none: not built

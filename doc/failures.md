@@ -545,3 +545,63 @@ signoff sim vtoi_dc and loops (schematic, wincomp extracted):
    3.2 nA there (subthreshold, VGS about 20 mV), and the charge current at 0 V is 9.8% of its value
    at 25 mV (zero_dc ich_zero_pct; 0.78% at tt, 0.05% at ss). Not fixed: the gate at 0 V would
    still leave about 5%, and the replica injection was dropped at review.
+
+## The edges of the range as built: a VBP that follows I_T, a floor current, V_L raised
+
+After the review (doc/design_review.rst, R5-1 to R5-5) the stack at 1.08 V was shown to be short by a
+few tens of mV at both ends of the window at code 63. Each step below is a scratch copy of the
+circuit, run by `signoff sim` (wincomp_margin at 25 and 400 mV at tt, ss, ff and the three
+crossings, extracted wincomp); figures are the least |VDS| - vdss of the devices named.
+
+1. The window narrowed to 0.15 V at code 32 (R_TH 3 units, C_T from 4.29 to 5.7 pF so that
+   C_T dV is unchanged), with the fixed VBP. V_H at code 63 fell 65 mV: MPOC at ff_low_hot rose from
+   -0.049 to 0.013 V at 25 mV, and to 0.098 V at 400 mV. The decision delay grew with the slower
+   ramp, from 29.3 / 35.3 / 20.8 to 30.9 / 37.4 / 20.4 ns (tt / ss / ff, wincomp_delay). Kept at
+   first, then reverted (step 8).
+2. VBP from thgen's diode fed a fixed current (MVPS 0.5u/40u, about 60 nA) and a copy of the sink
+   current (MNV on NG, 1 to 2 um wide against MND's 8 um). With the 1.5u copy the top met at every
+   corner but ss, 400 mV (MPO 0.042 V); with the 2u copy ss met (0.061 V) but MPOC at ff_low_hot,
+   400 mV fell to 0.045 V. The 1.75u copy, later halved with the diode (MNV 0.875u/8u against MVP
+   0.5u/28u and MVPS 0.5u/80u), is kept. Wider cascodes (64u/4u) moved 60 mV from MPO to MPOC at
+   ss and were not kept.
+3. The floor current I_X into MND's drain, 8 PD fingers (39 nA), and twice that into IDIS: MND at
+   25 mV rose to 0.08 to 0.11 V at the fast corners (0.009 V and -0.024 V before). With 6 fingers
+   MND at ff_slow_rc was 0.044 V; not kept.
+4. The steering device MR at 25 mV (0.031 V at ff_slow_rc) and the sinks at 400 mV (0.049 V at
+   ff_low_hot) share the room under V_L. V_L was raised to 0.487 V (R_OFF 7 units and a 190 um
+   unit, from 0.457 V) and MR widened to 3.6u/1u: MR 0.053 V at ff_slow_rc, sinks 0.052 V at
+   ff_low_hot. Kept.
+5. The mirror at 72u/12u (from 48u/12u) gave MPO 4 mV more at ss, but the wide device needed more
+   VSG, not less (0.544 against 0.522 V at 750 nA, ss_fast_rc): the mirror input fell 22 mV, the
+   follower's VDS at 400 mV to 0.136 V, and vtoi_headroom_high at ss_fast_rc to 0.143 V. Reverted.
+6. Power rose to 14.01 uW at 400 mV, tt (limit 14 uW): the copy, the floor and the follower bias
+   of the sink loop. The follower at a quarter of I_T (MNK 2u/8u) saved 0.16 uW but left MND at
+   ff_slow_rc 0.028 V; not kept. Kept: the VBP diode and its currents at half density, and the
+   ota's cascode bias branch at half the tail current (MPN 2u/8u, MNN 0.5u/1u, in both otas).
+7. With the 0.15 V window, an rhigh resistor between VDD and the VBP diode's source (1400 um,
+   2.06 MOhm, diode 1u/10u) closed the crossings: rhigh falls about 24% from -20 to 85 C and is
+   lower with fast passives, so VBP rises where the cascode's VSG is least. The least margin was
+   0.052 V at every corner and crossing. Reverted with the window (step 8): with the 0.2 V window
+   it left MPOC at ss, 400 mV at 0.042 V, and ff_low_hot at -0.006 V.
+8. The clean-clone run of c36cb10 (0.15 V window) failed gain_sigma: 0.0443 against 0.04, from
+   0.0269 in the run of 3db2084. Thirty-sample gain runs at tt (signoff sim, scratch copies) gave
+   0.030 with the V-to-I change alone, 0.049 with all changes, and 0.033 with all changes but the
+   window back at 0.2 V; without the floor current it stayed 0.045, with the old fixed VBP 0.051.
+   The comparator's offsets and the edge terms count against a smaller window. The window is
+   0.2 V again (R_TH 4 units, C_T 4.29 pF), and the rhigh resistor is removed. gain_sigma 0.037,
+   power 13.32 uW, nonlinearity at tt 0.496% FS. The top at ff_low_hot is back to -0.049 V at
+   400 mV, where no VBP can give both devices 0.05 V (R5-1): the crossing stays in signoff/pending.
+
+Zero input with the new design (zero_dc, code 32, node held mid-window):
+
+1. The V-to-I's second stage pulls the follower gate to about 20 mV at VIN = 0: the charging
+   current at 0 V fell to 0.66% of its 25 mV value at tt and 0.04% at ss, but stays 9.1% at ff,
+   where the follower (2.3u/40u) conducts 3.2 nA at VGS near 0 and 85 C.
+2. The floor current keeps the sink gate up at zero input, but with exactly 2 I_X given back to
+   IDIS the net discharge current at 0 V was 6.6% at tt and 33% at ff: with no current through MR
+   IDIS rises to about 0.4 V, and the sinks then carry more than MND at XD.
+3. One more finger into IDIS (17 against 16): the net discharge at 0 V is 0.08% at tt and -0.04%
+   at ss, but still 26% at ff (11 nA), where the sinks' excess at the higher VDS is larger than one
+   finger (4.9 nA). The extra finger takes 4.9 nA from I_DN at every input, a fixed offset which
+   the least-squares line absorbs; with the V-to-I's offset it sets the error after trim at 25 mV
+   (-5.8% at tt in the run of a3b7646). The row stays in signoff/pending at ff.
