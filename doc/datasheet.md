@@ -195,8 +195,9 @@ sinks' floor current, so that no net current leaves the timing node at zero inpu
 net discharge current by 4.9 nA at every input, which is 13% of I_T at 25 mV and moves f by about
 half of that. The V-to-I's own offset is VIN - FB = +0.50 mV at tt (+0.26 mV at ss, +0.95 mV at ff,
 vtoi_dc, extracted), nearly the same over the range, which is 2% of the reading at 25 mV. The
-comparator's overshoot past each threshold, which grows with the ramp's slope, works the other way
-by about 2% at 25 mV against 200 mV. At the top the comparator's decision delay dominates: its
+comparator's overshoot past each threshold, which grows with the ramp's slope, works the other way:
+the timing node's excursion is 0.2023 V at 25 mV against 0.2072 V at 200 mV (model_timing, tt),
+2.4% less. At the top the comparator's decision delay dominates: its
 4 t_d f term lowers the gain of the best-fit line and gives -0.7 to -1.1% at 400 mV.
 
 ### 6.4 Other characteristics
