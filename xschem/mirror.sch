@@ -100,10 +100,10 @@ T {i_t mirror: matched units, lv cascode on vbp} -60 -370 0 0 0.2 0.2 {}
 T {input vsg keeps iin >= vin + 0.1} -60 -350 0 0 0.2 0.2 {}
 T {48u/12u and 32u/4u, weak inversion; 72u/12u raised vsg (wide-device vt) and cost the follower its vds} -60 -90 0 0 0.2 0.2 {}
 T {vbp from thgen's diode, lowered by mnv as i_t grows} -60 -70 0 0 0.2 0.2 {}
-T {replica of steer mr: 4u at i_t against 3.4u at 2 i_t:} 440 0 0 0 0.2 0.2 {}
+T {replica of steer mr: 4u at i_t + i_x against 3.6u at 2 i_t:} 440 0 0 0 0.2 0.2 {}
 T {xd slightly above idis, mnd saturated} 440 20 0 0 0.2 0.2 {}
 T {level shift: mndc saturated at 25 mv, ff; nd low enough for mp3c at ss, 400 mv} 100 -10 0 0 0.2 0.2 {}
-T {follower bias i_t/2} 100 270 0 0 0.2 0.2 {}
+T {follower bias (i_t + i_x)/2} 100 270 0 0 0.2 0.2 {}
 T {bypasses follower pole} 20 -60 0 0 0.2 0.2 {}
 T {two unit sinks 8u/8u: vdss 0.145 v at ff,} 560 270 0 0 0.2 0.2 {}
 T {mr cascodes them, idis 0.17 .. 0.28 v} 560 290 0 0 0.2 0.2 {}

@@ -23,7 +23,7 @@ C {lab_pin.sym} -20 160 0 0 {name=l6 lab=VR}
 C {lab_pin.sym} 20 190 0 1 {name=l7 lab=IDIS}
 C {lab_pin.sym} 20 160 0 1 {name=l8 lab=VSS}
 T {3.6u: idis 2 mv higher for the sinks at 400 mv, v_l - idis keeps 0.05 v past vdss at 25 mv;} 45 105 0 0 0.2 0.2 {}
-T {replica MNDC (4u at I_T) in mirror: XD a little above IDIS} 45 125 0 0 0.2 0.2 {}
+T {replica MNDC (4u at I_T + I_X) in mirror: XD a little above IDIS} 45 125 0 0 0.2 0.2 {}
 T {timing capacitor} 280 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=CT model=cap_cmim w=53.5e-6 l=53.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l9 lab=VC}
