@@ -482,7 +482,8 @@ TABLE_ROWS = (
     ("supply sensitivity, (fmax - fmin)/f(1.2 V) over 1.08, 1.2 and 1.32 V, at 200 mV", "supply", "f_change_pct",
      "%", "supply", ()),
     ("supply power at 400 mV input", "power", "power_uw", "uW", "power", ()),
-    ("start-up time from VDD = 1.08 V to the second output edge", "startup", "startup_us", "us", "startup", ()),
+    ("start-up time from VDD = 1.08 V to the second output edge at 200 mV", "startup", "startup_us", "us",
+     "startup", ()),
 )
 
 

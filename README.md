@@ -61,7 +61,7 @@ Open rows are in signoff/pending with their reasons.
 | power at 400 mV | at most 14 uW | 13.32 | | | extracted | met |
 | gain_sigma, 30 mismatch samples | at most 0.04 | 0.0372 | | | extracted | met |
 | gain_centre: mean gain of the 30 samples | 664 to 959 kHz/V | 807.6 | | | extracted | met |
-| startup, 1 us / 100 us supply ramp | at most 50 us | 16.0 / 4.134 | 24.44 / 7.166 | 12.03 / 3.397 | extracted | met |
+| startup at 200 mV, 1 us / 100 us supply ramp | at most 50 us | 16.0 / 4.134 | 24.44 / 7.166 | 12.03 / 3.397 | extracted | met |
 | vtoi_stability, 25 / 400 mV | at least 60 deg | 99.6 / 88.6 | 109.6 / 92.2 | 87.8 / 80.3 | extracted | met |
 | thgen_stability | at least 60 deg | 73.5 | 75.5 | 71.8 | extracted | met |
 | mirror_loop: peaking of the sink loop | at most 1.25 dB | 0 | 0 | 0.002 | extracted | met |
