@@ -148,7 +148,12 @@ Corners: tt = tt process, 1.2 V, 27 C; ss = ss process, 1.08 V, -20 C; ff = ff p
 Every bench above simulated the whole converter on transistors: extracted wincomp core, other cells schematic.
 
 At a lower input the second edge comes later, since the timing capacitor first charges from 0 V at
-I_T; at 25 mV it comes after more than 50 us at ss and ff.
+I_T. At 25 mV it came after more than 50 us at every corner after a 1 us ramp (56.9 us at ff; none
+within the bench's 70 us at tt and ss), and after a 100 us ramp at tt (66.3 us) and ss (none within
+70 us), but at 23.8 us at ff, where the converter already runs before VDD reaches 1.08 V. These
+come from the startup bench at vin = 25 mV (extracted wincomp core, `signoff sim` of commit 2b7cd69,
+outside CI), its edges read from the bench's waveform with scripts/vfcmeas.py's crossings; the
+bench's own measurement, which needs four rising edges past its 30 us settling time, can not judge 25 mV.
 
 ### 6.2 The three views
 
@@ -174,8 +179,8 @@ whole converter runs among them, so its frequency is a prediction. Against the c
 staircase it stays within 0.25% at tt, but at ff it runs 0.53% slow at 350 mV and its nonlinearity
 is 0.39% FS against the transistors' 0.58%, at ss 0.59% slow at 400 mV. In the run of 3db2084,
 before the V-to-I's second stage, the floor current and the cascode bias that follows I_T, the
-worst was -0.22%. The staircase counts the first periods after each input step, before the
-converter has settled, so these gaps include that settling. The nl staircase is not a row.
+worst was -0.22%. These gaps include the converter's settling after each input step. The nl
+staircase is not a row.
 
 ### 6.3 Transfer after trim
 
